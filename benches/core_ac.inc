@@ -22,8 +22,8 @@ VCB0 codeb_h0 0 {vdd}
 
 XBIAS vin 0 ibias en_h enb_h nbias pbias ldo_bias
 XAMP vin 0 vref fb gate nbias boost ldo_error_amp
-XDIS vin 0 vref fb pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
-XCHG vin 0 vref fb pbias enb_h drv_sk boost drv_ch ldo_charge_sensor
+XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
+XCHG vin 0 vref fb vout nbias pbias enb_h drv_sk boost drv_ch ldo_charge_sensor
 XPASS vin gate vout en_h ldo_pass
 XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 XDIV vout 0 fb_div code_h4 code_h3 code_h2 code_h1 code_h0 codeb_h4 codeb_h3 codeb_h2 codeb_h1 codeb_h0 ldo_divider

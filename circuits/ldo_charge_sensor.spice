@@ -1,4 +1,4 @@
-.subckt ldo_charge_sensor vin vss vref fb pbias enb_h drv_sk boost drv_ch
+.subckt ldo_charge_sensor vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch
 
 * SKEWED INPUT PAIR
 * PMOS pair in its own well, because at 1.2 V an NMOS pair leaves the tail no headroom

@@ -1,4 +1,4 @@
-.subckt ldo_discharge_sensor vin vss vref fb pbias enb_h drv_pd boost drv_src
+.subckt ldo_discharge_sensor vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src
 
 * SKEWED INPUT PAIR
 * PMOS pair in its own well, because at 1.2 V an NMOS pair leaves the tail no headroom

@@ -8,9 +8,10 @@ XM1 mirror fb boost vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=
 XM2 gate vref boost vss sky130_fd_pr__nfet_05v0_nvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LOAD MIRROR
-* L=2 keeps ro high; 4 um holds 20 uA of boosted tail within 0.3 V of VIN
-XM3 mirror mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 gate mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L of 2 holds 20 uA of boosted tail within 0.3 V of VIN; 32 um2 each keeps
+* its offset referred to fb near 0.6 mV
+XM3 mirror mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 gate mirror vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TAIL
 * four bias units for 8 uA; the sensors add their boost current on the same node
@@ -18,9 +19,4 @@ XM5 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=
 XM6 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 boost nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-* estimated routing on the mirror gate and the tail
-XCW1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCW2 boost vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ldo_error_amp

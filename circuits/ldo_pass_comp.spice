@@ -42,11 +42,4 @@ XMRB2 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58
 * 0 V drives the discharge sensor far past its limit, so VOUT peaks below 1.98 V.
 XRPD pd_src vss sky130_fd_pr__res_generic_po w=1 l=4
 XRSRC vin src_src sky130_fd_pr__res_generic_po w=2 l=4
-
-* WIRE LOADS
-* drive lines from the sensors
-XCW1 drv_pd vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCW2 drv_sk vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCW3 drv_ch vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCW4 drv_src vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends ldo_pass_comp

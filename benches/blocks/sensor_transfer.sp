@@ -6,7 +6,7 @@ IB vin ibias 2u
 VEN en_h 0 {vdd}
 VENB enb_h 0 0
 XBIAS vin 0 ibias en_h enb_h nbias pbias ldo_bias
-XDIS vin 0 vref fb pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
+XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
 * amplifier tail and pass gate held at their resting levels
 VBOOST boost 0 0.7
 VGATE gate 0 2.2
