@@ -1,3 +1,5 @@
+.include cells.inc
+
 * REGULATION LOOP FROM ITS LEAF CELLS
 * Same nets as the macro, with the loop opened at fb by a Tian probe (VPROBE, IPROBE).
 * The level shifters are latches whose operating point is not unique, so their

@@ -1,3 +1,5 @@
+.include cells.inc
+
 * SUPPLIES AND REFERENCE
 * VIN through 0.2 ohm, VREF through 10 kohm, VTARGET through 50 ohm and 10 pF
 RVIN vin_src vin 0.2
