@@ -38,5 +38,15 @@ blocks:
 	  done; \
 	done
 
+CROSSINGS := ff_hot_3v0 ss_hot_rc_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES := bias_mirror divider_codes level_shifter pass_iv sensor_transfer charge_transfer dc step loop_ac wake comp_offset
+
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/blocks/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@grep -h -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/*.log > build/crossings/summary.txt
+	@cat build/crossings/summary.txt
+
 clean:
 	rm -rf build

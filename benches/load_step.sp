@@ -15,7 +15,7 @@ VLOAD iload_set 0 pwl(0 100u 20u 100u 20.005u 10m 22u 10m 22.005u 100u
 + 46u 1m 46.005u 10m 48u 10m 48.005u 8.5m 50u 8.5m 50.005u 10m 52u 10m)
 
 .control
-save v(vload) v(xdut.drv_pd) v(xdut.drv_sk)
+save v(vload) v(iload_set) v(xdut.xcore.drv_pd) v(xdut.xcore.drv_sk)
 tran 1n 52u 19u 5n
 
 * FULL STEPS
@@ -40,31 +40,12 @@ let recovery_off_ns = (t_off - 22u)*1e9
 echo "recovery_on_ns = $&recovery_on_ns"
 echo "recovery_off_ns = $&recovery_off_ns"
 
-* SENSOR FIRINGS AFTER EACH EDGE
-* a firing is one rise of a drive line through 0.7 V, counted on the 1 ns grid of linearize
-linearize v(xdut.drv_pd) v(xdut.drv_sk)
-let on_pd = v(xdut.drv_pd) gt 0.7
-let on_sk = v(xdut.drv_sk) gt 0.7
-let edge = 0
-while edge < 16
-  let t_edge = 20u + edge*2u
-  let first = floor((t_edge - 19u)/1n + 0.5)
-  let last = first + 1998
-  let k = first + 1
-  let fires_pd = 0
-  let fires_sk = 0
-  while k <= last
-    if on_pd[k] > on_pd[k-1]
-      let fires_pd = fires_pd + 1
-    end
-    if on_sk[k] > on_sk[k-1]
-      let fires_sk = fires_sk + 1
-    end
-    let k = k + 1
-  end
-  echo "firings_discharge_edge$&edge = $&fires_pd"
-  echo "firings_charge_edge$&edge = $&fires_sk"
-  let edge = edge + 1
-end
+* PEAK AFTER LOAD-OFF
+meas tran peak_off_v max v(vload) from=22u to=24u
+
+* DRIVE LINES FOR THE FIRING COUNT
+set wr_singlescale
+set wr_vecnames
+wrdata drives.txt v(iload_set) v(xdut.xcore.drv_pd) v(xdut.xcore.drv_sk)
 .endc
 .end

@@ -18,11 +18,11 @@ VC0 code0_src 0 0
 VLOAD iload_set 0 100u
 
 .control
-save i(vins) v(vload) v(xdut.gate) v(vin)
+save i(vins) v(vload) v(xdut.xcore.gate) v(vin)
 tran 20n 110u 0 100n
 meas tran vout_no_vddl_v max v(vload) from=0 to=20u
 meas tran vout_on_v avg v(vload) from=35u to=40u
-let gate_drive = v(vin) - v(xdut.gate)
+let gate_drive = v(vin) - v(xdut.xcore.gate)
 meas tran gate_drive_no_vddl_v max gate_drive from=60u to=80u
 meas tran iin_no_vddl avg i(vins) from=70u to=80u
 meas tran iin_off avg i(vins) from=100u to=110u

@@ -1,0 +1,40 @@
+* rest: output devices, output ripple and supply current at rest, 0.1 mA
+.param vref_shift=0
+.include fixture.inc
+.include mission.inc
+.include ../circuits/ldo_top.spice
+VLOAD iload_set 0 100u
+
+* SOURCE RESISTOR REPLICAS
+* Copies of MN_PD's and MP_SRC's source resistors, each fed 1 mA, give their
+* value at the corner, so the drops across the cell's own turn into currents.
+IRPD 0 rpd_probe 1m
+XRPD_COPY rpd_probe 0 sky130_fd_pr__res_generic_po w=1 l=4
+IRSRC 0 rsrc_probe 1m
+XRSRC_COPY rsrc_probe 0 sky130_fd_pr__res_generic_po w=2 l=4
+
+.control
+save v(vload) i(vins) v(vin) v(rpd_probe) v(rsrc_probe)
++ v(xdut.xcore.xcomp.pd_src) v(xdut.xcore.xcomp.src_src)
+tran 10n 12u 0 20n
+
+* OUTPUT DEVICES
+let ipd = v(xdut.xcore.xcomp.pd_src)/(v(rpd_probe)/1m)
+let isrc = (v(vin) - v(xdut.xcore.xcomp.src_src))/(v(rsrc_probe)/1m)
+meas tran ipd_avg avg ipd from=8u to=12u
+meas tran isrc_avg avg isrc from=8u to=12u
+let pd_rest_ua = ipd_avg*1e6
+let src_rest_ua = isrc_avg*1e6
+echo "pd_rest_ua = $&pd_rest_ua"
+echo "src_rest_ua = $&src_rest_ua"
+
+* RIPPLE AND SUPPLY CURRENT
+meas tran vout_max max v(vload) from=8u to=12u
+meas tran vout_min min v(vload) from=8u to=12u
+let ripple_mv = (vout_max - vout_min)*1000
+echo "ripple_mv = $&ripple_mv"
+meas tran iin avg i(vins) from=8u to=12u
+let iq_ua = (-iin - 100u)*1e6
+echo "iq_ua = $&iq_ua"
+.endc
+.end
