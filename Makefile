@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 
 include logic/Makefile.inc
 
-.PHONY: all logic test unit signoff lock blocks crossings clean
+.PHONY: all logic test unit signoff lock blocks crossings layout layout-png clean
 
 # TYPICAL RUN
 all: logic
@@ -21,7 +21,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic lock
+signoff: logic lock layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || exit $$?; \
@@ -29,6 +29,16 @@ signoff: logic lock
 
 lock:
 	signoff lock
+
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ldo_core.tcl < /dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 # BLOCK DECKS AND CROSSINGS, OUTSIDE CI
 blocks:

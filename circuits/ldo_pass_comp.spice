@@ -1,8 +1,12 @@
 .subckt ldo_pass_comp vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias
 
 * MILLER CAPACITOR
-* C_c of 8 pF, 63 x 63 um
-XCC gate vout sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+* C_c of 8.06 pF as five equal 28.2 x 28.2 um units, as drawn
+XCC1 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC2 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC3 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC4 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC5 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 
 * GATE PULL-DOWN
 * MN_PD, 8 x the discharge sensor's output diode, 0.3 mA at its 40 uA limit

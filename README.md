@@ -2,7 +2,7 @@
 
 lipid-rail is a capless low-dropout regulator hard macro on sky130A. It turns a 3.0 to 3.6 V input into 1.8 V for the burst-mode domain of a low-power radio, holds its output through 0.1 to 10 mA load steps with 5 ns edges into 200 pF of on-chip MIM, is trimmed in production and powers down while the radio sleeps. Next to a plain 5T error amplifier sit a discharge sensor and a charge sensor, adaptive-biased V-to-I converters with bounded positive feedback after Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (in Korean, sections II and III). Between them they drive a gate pull-down (MN_PD), a clamped gate pull-up (MP_CH), an output sink (MN_SK) and an output source (MP_SRC), with a Miller capacitor from the pass gate to the output.
 
-Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors. Nothing is drawn yet.
+Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors. The error amplifier and the compensation devices (ldo_error_amp, ldo_pass_comp) are drawn in Magic from the kit's device generators, and the two sensors are not drawn yet.
 
 ## Block diagram
 
@@ -45,7 +45,18 @@ Every figure below comes from the schematic, in the whole `signoff run signoff/l
 | Lowest VOUT at wake and power-down (project rows) | -10 mV | 0 V | all | schematic | signoff run | met |
 | Gate drive after VDDL loss with EN high (project row) | 0.1 V | 0.4 mV | ss_hot | schematic | signoff run | met |
 
-The model, the trim logic's reset test and Verilator bench, its OpenROAD flow, the layout and the datasheet are not built yet. signoff/pending lists them with every missed row, and CI prints it.
+The model, the trim logic's reset test and Verilator bench, its OpenROAD flow, the sensors' layout and the datasheet are not built yet. signoff/pending lists them with every missed row, and CI prints it.
+
+## Drawn core
+
+layout/ldo_core.tcl draws each leaf as its own top cell from the kit's Magic generators, placed and wired by hand, and writes build/layout/CELL.gds. Every device is a whole number of equal generated units, set in one table at the top of the script. Matched pairs and mirrors sit in common-centroid rows with dummies at both ends, each row in its own tap ring, and each net leaves its row on a metal2 track to a metal3 column on the right. C_c is five 28.2 x 28.2 um MIM units (8.06 pF) with their top plates on gate.
+
+| Cell | Area | DRC (KLayout and Magic) | LVS (netgen) | Row | Extracted, worst | Schematic, worst |
+|---|---|---|---|---|---|---|
+| ldo_error_amp | 1883 um2 | clean | match | phase margin, 0.1 to 10 mA, at least 45 deg | 60.5 deg, ff_hot, 0.1 mA | 61 deg, ff_hot, 0.1 mA |
+| ldo_pass_comp | 13978 um2 | clean | match | step undershoot, at most 250 mV | 394 mV, ss_hot | 389 mV, ss_hot |
+
+Each cell has its own configuration of kind analog (signoff/ldo_error_amp.toml, signoff/ldo_pass_comp.toml), which puts the extracted leaf into the whole regulator and simulates the other cells from their schematics. A whole `signoff run` of each reads SIGNOFF PASS for ldo_error_amp and SIGNOFF OPEN for ldo_pass_comp, whose undershoot row is pending with the regulator's own. Drawing adds 3 to 6 mV of undershoot at each corner. Magic extracts capacitance only. Its extraction of the kit's own MIM unit adds 70 fF between the plates beside the device, so the extracted C_c carries 370 fF (4.6%) more than the drawn 8.06 pF.
 
 ## Macro ports
 
@@ -67,10 +78,12 @@ trim_sar (logic/trim_sar.sv) sits outside the macro. Its stored_code input carri
 
 ## Use
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, Icarus Verilog and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is on the pending list.
 
-    make          # builds the trim logic, runs the dc and load_step benches at tt
-    make test     # unit tests, then signoff run on every configuration in signoff/
+    make              # builds the trim logic, runs the dc and load_step benches at tt
+    make test         # unit tests, then the layout, then signoff run on every configuration in signoff/
+    make layout       # draws the core cells into build/layout/
+    make layout-png   # renders each drawn cell to doc/layout_CELL.png
 
 `make blocks` runs the block decks in benches/blocks/ at the four corners. It is not part of CI.
 
@@ -94,6 +107,7 @@ The circuit departs from the architecture where simulation showed the plan wrong
 |---|---|
 | circuits/ | one leaf cell a file, and ldo_top.spice, which the benches include |
 | benches/ | ngspice decks and the two command benches (trim, comp_offset), block decks in benches/blocks/ |
+| layout/ | the Magic script of the drawn core and its PNG renderer |
 | logic/ | trim_sar and its d_cosim wrapper |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | tests/ | unit tests of the bench scripts, planted faults in tests/faults/ |

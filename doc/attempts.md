@@ -24,3 +24,18 @@ Attempts 1 to 12 ran with the divider's first speed-up pair (4.0 and 1.8 pF). Af
 | 14 | Adaptive-tail gain 0.9 and 0.95 instead of 0.75 | 327, 325 mV | 253, 252 mV | ss_hot 383 and 382 mV, 278 and 277 mV; not taken, for a margin against latching that small gains do not justify |
 
 The present circuit gives 295 to 387 mV of undershoot and 234 to 280 mV of overshoot over the four corners (whole signoff run, schematic). The hand check (doc/hand_check.md) shows why the width of the output devices no longer matters: the sensors deliver their gate charge about 5 ns after the dead-zone crossing, and 250 mV needs it within about 1 ns. The next attempt is a faster sensor, not a stronger one. Both rows stay in signoff/pending with these figures.
+
+## Undershoot with ldo_pass_comp drawn (step bench)
+
+These runs use the step bench of signoff/ldo_pass_comp.toml, which puts the extracted ldo_pass_comp into the regulator and simulates the other cells from their schematics. The schematic runs (`--schematic`) carry C_c as the same five 28.2 x 28.2 um units.
+
+| # | Layout | Corner | Undershoot | Overshoot | Run |
+|---|---|---|---|---|---|
+| 1 | C_c in one row of five units, rows centred on it, every port at the top of its column | tt | 354 mV | 267 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner tt --out /tmp/lay/comp_tt` |
+| 2 | as 1 | ss_hot | 401 mV | 294 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner ss_hot --out /tmp/lay/comp_ss_hot` |
+| 3 | Rows moved next to their columns and columns ended at their last via, which cut drv_pd's wiring from 19 to 7 fF and drv_sk's from 28 to 17 fF | tt | 347 mV | 264 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner tt --out /tmp/lay/comp_tt2` |
+| 4 | C_c folded into rows of three and two units beside the device rows (area 19091 to 13978 um2) | tt | 347 mV | 264 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner tt --out /tmp/lay/comp_tt3` |
+| 5 | as 4, every corner | ss_cold, tt, ss_hot, ff_hot | 300, 347, 394, 391 mV | 242 to 278 mV | `signoff run signoff/ldo_pass_comp.toml -j 2` |
+| 6 | schematic | ss_cold, tt, ss_hot, ff_hot | 296, 342, 389, 385 mV | 238, 259, 284, 272 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner CORNER --schematic --out /tmp/lay/comp_CORNER_sch` (tt in /tmp/lay/comp_tt_sch) |
+
+Drawing costs 3 to 6 mV at each corner, so the row stays pending for the reason given above.

@@ -33,3 +33,10 @@ Each entry is a failure met while building the first circuit, with its cause and
 - The comparator's offset sigma was 4.5 mV because the latch NMOS mismatch reached the input almost one to one. Integration capacitors on the pair's drains and wider latch NMOS devices brought it to 1.1 mV at tt.
 - At ss_cold the comparator's input pair left saturation before the latch fired (1.8 V input on a 1.62 V supply), and offsets reached 10 mV. A stronger, shorter tail fixed it.
 - A command bench's netlist holds only the cells that it lists, so comp_offset failed with "unknown subckt" until the kit buffer was listed.
+
+## Drawn core
+
+- **Via enclosure.** A via1 or via2 drawn at its minimum size left metal1 and metal2 short of the enclosure that the KLayout deck (m2.5, m3.4) and Magic (via.5a, met2.5) want on two sides. Every via now carries its own metal pads: metal1 0.03 um past the via along the strip or gate bar, metal2 0.17 um round its centre, metal2 and metal3 0.2 um round a via2.
+- **Metal1 notch at a diode.** The first tie from a master's drain to its gate bar started at the edge of the poly contact, and the via pad on that contact stood 0.015 um proud of the bar, which left a 0.07 um notch (met1.2). The tie now starts at the gate's centre line and reaches the top of the via pad.
+- **MIM array not connected.** The kit's cap_mim_m3_1 generator draws an array of units with neither plate joined, whatever bconnect and tconnect say. The script bridges the bottom plates in metal3 and joins the top plates by metal4 tabs and bars.
+- **Extra plate capacitance in extraction.** Magic extracts 70 fF between the plates of one 28.2 x 28.2 um unit beside the MIM device itself, so the extracted C_c is 370 fF (4.6%) above the drawn 8.06 pF. It is left as extracted, because the schematic must stay the drawn array.
