@@ -1,59 +1,100 @@
 .subckt ldo_discharge_sensor vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src
 
-* SKEWED INPUT PAIR
-* PMOS pair in its own well, because at 1.2 V an NMOS pair leaves the tail no headroom
-* the vref side is 4/3 as wide, so at rest it takes 57% of the tail and
-* the output node is held low; the pair balances only when fb is about 13 mV below vref
-* 12 um fingers in weak inversion; the dead zone is near 6 sigma of 8.2 mV um
-XM1A mirror vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1B mirror vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1C mirror vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1D mirror vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2A drv_pd fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2B drv_pd fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2C drv_pd fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* SLOPE STAGE
+* C_f couples a falling VOUT onto the gate of the slope copy, which feeds drv_pd. The copy's DC gate
+* comes through R_f from a diode held by C_hold, so R_f carries no DC and the coupling fades in
+* about 10 ns. A rising VOUT only turns the copy off, so a load-off edge never drives MN_PD.
+XC_F vout slope sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
+XR_F slope slope_bias vss sky130_fd_pr__res_high_po_0p69 l=9.4  $ 5 kohm
+XC_HOLD slope_bias vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
+XMP_DIODE slope_bias slope_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one nbias unit, 2 uA
+XMP_SLOPE drv_pd slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4 ad=8.7 as=8.7 pd=58.32 ps=58.32  $ 3 x the diode, 6 uA at rest
+
+* SLOPE STAGE PARK
+* In power-down slope_bias is pulled to VIN, and after EN the diode bias takes about 1.5 us to bring
+* it down, so the slope stage arms only after the wake. Armed at once, it took the gate down
+* from VIN on the re-enable droop and VOUT peaked at 2.06 V at ff_hot.
+XMP_ENABLED enabled enb_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_ENABLED enabled enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SLOPE STAGE REST CANCEL
+* Sinks 1.7 x the copy's rest current, so MN_PD stays off at rest. The copy runs high with its
+* drain near 0.5 V, most at ff_hot, and a smaller surplus let MN_PD fire twice on the partial
+* steps there. The rest clamp supplies the difference.
+XMN_CANCEL drv_pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.1 l=2 m=2 ad=1.48 as=1.48 pd=10.78 ps=10.78
+
+* GATE PULL-DOWN MASTER
+XM5 drv_pd drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MN_PD is 14 x this
+XM6 drv_pd enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DEAD ZONE
+* The reference side of the pair sits I_dz R_dz below vref. The charge sensor sources the same
+* I_dz into its own R_dz, so vref carries no net DC current.
+XR_DZ vref vref_dz vss sky130_fd_pr__res_high_po_0p69 l=72  $ 34 kohm, 16 mV at 27 C
+XMN_DZ vref_dz nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA, a quarter unit
+
+* INPUT PAIR
+* PMOS pair in its own well, because at 1.2 V an NMOS pair leaves the tail no headroom.
+* 48 um2 a side, 2.4 mV of offset sigma.
+XM1A mirror vref_dz tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1B mirror vref_dz tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1C mirror vref_dz tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1D mirror vref_dz tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2A level fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2B level fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2C level fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2D level fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * CURRENT COMPARISON
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 drv_pd mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 12 um2, 1.6 mV at the input
+XM4 level mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* OUTPUT DIODE
-* master of MN_PD (x8) and MP_SRC (x50, through XM17) in the pass stage; short L for a small node capacitance
-XM5 drv_pd drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 drv_pd enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LEVEL OUTPUT DIODE
+XM7 level level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 level enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STANDBY TAIL
 * five PMOS bias units, 10 uA, cut with enb_h
-XM7 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM8 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM12 tail enb_h tail_on vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM12 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM13 tail_on pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14 tail enb_h tail_on vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ADAPTIVE TAIL
-* 0.75 of the output current returns to the tail, so the positive feedback
+* 0.75 of the level current returns to the tail, so the positive feedback
 * stays below unity and the output saturates near 4 x 10 uA instead of latching
-XM13 adapt drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XM14 adapt adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM15 tail adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM15 adapt level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM16 adapt adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM17 tail adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * AMPLIFIER BOOST
-* 0.8 x output, about 32 uA into the amplifier tail at full drive
-XM16 boost drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* 0.8 x level, about 32 uA into the amplifier tail at full drive
+XM18 boost level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+
+* LEVEL SHARE TO THE SLOPE DIODE
+* The level current, limited to 2.5 uA, is also drawn through the slope diode. Behind C_hold it acts
+* in tens of ns. Without it the gate took over 4 us to come down after a wake at 0.1 mA, with
+* MP_SRC carrying the load.
+XM25 share level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM26 slope_bias nbias share vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ 2.5 uA limit
 
 * SOURCE DRIVE
 * sinks from the MP_SRC master in the pass stage
-XM17 drv_src drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM19 drv_src level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REST CLAMP
-* drv_pd rests about 0.2 V below conduction instead of at ground, so a firing only
-* charges the node over the last part of its swing. The clamp carries the pair's
-* rest deficit of 1.4 uA and about matches the density of its 0.2 uA reference.
-XM18 hold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
-XM19 hold hold rest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM20 rest rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XM21 vin hold drv_pd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* level and drv_pd rest just below conduction instead of at ground, so a firing only charges
+* them over the last part of their swing. The followers carry the pair's rest deficit and the
+* slope cancel's surplus.
+XM20 hold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
+XM21 hold hold rest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM22 rest rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM23 vin hold level vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM24 vin hold drv_pd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOADS
 XCW1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -5,9 +5,8 @@
 XCC gate vout sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * GATE PULL-DOWN
-* MN_PD, 8 x the discharge sensor's output diode, 0.3 mA at its 40 uA limit
-* 25 x gave a sensor limit cycle at 1 mA, because the gate kept the charge after the sensor let go
-XMPD gate drv_pd pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MN_PD, 14 x the slope stage's master, 1 to 1.5 mA on the full load-on edge
+XMPD gate drv_pd pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SOURCE
 * MP_SRC puts the discharge sensor's current straight onto VOUT, 50 x its master
@@ -38,8 +37,9 @@ XMRB1 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58
 XMRB2 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMITS
-* Source degeneration bounds MN_PD near 1 mA and MP_SRC near 5 mA when a wake from
-* 0 V drives the discharge sensor far past its limit, so VOUT peaks below 1.98 V.
-XRPD pd_src vss sky130_fd_pr__res_generic_po w=1 l=4
+* Source degeneration bounds MP_SRC near 5 mA when a wake from 0 V drives the discharge
+* sensor far past its limit, so VOUT peaks below 1.98 V. The sensor bounds MN_PD's level
+* drive itself, so its resistor is cut to 48 ohm to keep the slope stage's swing short.
+XRPD pd_src vss sky130_fd_pr__res_generic_po w=4 l=4
 XRSRC vin src_src sky130_fd_pr__res_generic_po w=2 l=4
 .ends ldo_pass_comp

@@ -1,37 +1,62 @@
-* sensor_delay: discharge sensor from dead-zone crossing to 0.5 mA of MP_SRC and 0.1 mA of MN_PD
+* sensor_delay: discharge sensor gate current on a 60 mV fall of VOUT in 4 ns
 VIN vin 0 {vdd}
 VREF vref 0 1.2
-VFB fb 0 pwl(0 1.2 100n 1.2 110n 1.1 300n 1.1 310n 1.2)
-VEN en_h 0 {vdd}
 IB vin ibias 2u
+VEN en_h 0 {vdd}
 VENB enb_h 0 0
 XBIAS vin 0 ibias en_h enb_h nbias pbias ldo_bias
 XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
-* amplifier tail and output held at their resting levels
+
+* OUTPUT RAMP
+* The divider is not in this deck, so fb is driven with two thirds of the VOUT move.
+VOUT vout 0 pwl(0 1.8 100n 1.8 104n 1.74 300n 1.74 304n 1.8)
+VFB fb 0 pwl(0 1.2 100n 1.2 104n 1.16 300n 1.16 304n 1.2)
+
+* AMPLIFIER TAIL AND PASS GATE AT REST
 VBOOST boost 0 0.7
 VGATE gate 0 2.2
-VOUT vout 0 1.8
 VCH drv_ch 0 {vdd}
 VSK drv_sk 0 0
 XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
+
+* RESISTOR REPLICAS
+* Copies of the source resistors of MN_PD and MP_SRC at 1 mA give their values at the corner.
+XRPD_COPY pd_copy 0 sky130_fd_pr__res_generic_po w=4 l=4
+IPD_COPY 0 pd_copy 1m
+XRSRC_COPY src_copy 0 sky130_fd_pr__res_generic_po w=2 l=4
+ISRC_COPY 0 src_copy 1m
+
 .control
-save v(fb) v(drv_pd) i(vgate) i(vout)
-tran 0.05n 400n 0 0.5n
-let ipd = -i(vgate)
-let isrc = i(vout)
-meas tran t_cross when v(fb)=1.18 fall=1
-meas tran t_src when isrc=0.5m rise=1
-meas tran t_pd when ipd=0.1m rise=1
-let delay_src_ns = (t_src - t_cross)*1e9
+save v(vout) v(fb) v(drv_pd) v(xcomp.pd_src) v(xcomp.src_src) v(vin) v(pd_copy) v(src_copy)
+tran 0.02n 400n 0 0.1n
+let r_pd = v(pd_copy)[0]/1m
+let r_src = v(src_copy)[0]/1m
+let ipd = v(xcomp.pd_src)/r_pd
+let isrc = (v(vin) - v(xcomp.src_src))/r_src
+
+* GATE CURRENT AFTER THE 20 MV CROSSING
+meas tran t_cross when v(vout)=1.78 fall=1
+let t_read = t_cross + 2n
+meas tran ipd_2ns find ipd at=t_read
+let ipd_2ns_ma = ipd_2ns*1e3
+echo "ipd_2ns_ma = $&ipd_2ns_ma"
+
+* CHARGE BY THE OUTPUT EXTREME
+meas tran q_pd integ ipd from=100n to=104n
+let q_pd_pc = q_pd*1e12
+echo "q_pd_pc = $&q_pd_pc"
+
+* DELAYS AND LIMITS
+meas tran t_pd when ipd=5u rise=1
+meas tran t_src when isrc=0.1m rise=1
 let delay_pd_ns = (t_pd - t_cross)*1e9
-echo "delay_src_ns = $&delay_src_ns"
+let delay_src_ns = (t_src - t_cross)*1e9
 echo "delay_pd_ns = $&delay_pd_ns"
+echo "delay_src_ns = $&delay_src_ns"
 meas tran ipd_max max ipd from=100n to=300n
 meas tran isrc_max max isrc from=100n to=300n
 meas tran ipd_rest avg ipd from=50n to=100n
-meas tran t_off when isrc=0.1m fall=1
-meas tran t_back when v(fb)=1.18 rise=1
-let off_ns = (t_off - t_back)*1e9
-echo "off_ns = $&off_ns"
+meas tran isrc_rest avg isrc from=50n to=100n
+meas tran ipd_held avg ipd from=250n to=300n
 .endc
 .end

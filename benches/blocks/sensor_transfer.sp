@@ -7,27 +7,55 @@ VEN en_h 0 {vdd}
 VENB enb_h 0 0
 XBIAS vin 0 ibias en_h enb_h nbias pbias ldo_bias
 XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
-* amplifier tail and pass gate held at their resting levels
+
+* AMPLIFIER TAIL, PASS GATE AND OUTPUT AT REST
 VBOOST boost 0 0.7
 VGATE gate 0 2.2
 VOUT vout 0 1.8
 VCH drv_ch 0 {vdd}
 VSK drv_sk 0 0
 XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
+
+* RESISTOR REPLICAS
+XRPD_COPY pd_copy 0 sky130_fd_pr__res_generic_po w=4 l=4
+IPD_COPY 0 pd_copy 1m
+XRSRC_COPY src_copy 0 sky130_fd_pr__res_generic_po w=2 l=4
+ISRC_COPY 0 src_copy 1m
+
 .control
 dc VFB 1.21 1.0 -0.001
-let ipd = -i(vgate)
-let isrc = i(vout)
+let r_pd = v(pd_copy)[0]/1m
+let r_src = v(src_copy)[0]/1m
+let ipd = v(xcomp.pd_src)/r_pd
+let isrc = (v(vin) - v(xcomp.src_src))/r_src
 let dz = 1.2 - v(fb)
-meas dc dz_pd10u find dz when ipd=10u
+
+* TRIP AND REST
+meas dc dz_src10u find dz when isrc=10u
 meas dc dz_src100u find dz when isrc=100u
-meas dc ipd_20 find ipd at=1.18
-meas dc ipd_40 find ipd at=1.16
-meas dc ipd_60 find ipd at=1.14
-meas dc isrc_20 find isrc at=1.18
-meas dc isrc_40 find isrc at=1.16
-meas dc isrc_60 find isrc at=1.14
 meas dc ipd_rest find ipd at=1.2
 meas dc isrc_rest find isrc at=1.2
+
+* GAINS PER VOLT OF VOUT
+* fb is two thirds of VOUT, so a volt at VOUT is 2/3 V at fb.
+meas dc ipd_20 find ipd at=1.18
+meas dc ipd_60 find ipd at=1.14
+meas dc isrc_20 find isrc at=1.18
+meas dc isrc_60 find isrc at=1.14
+let g_ms = (ipd_60 - ipd_20)/0.06*1e3
+let g_o_ms = (isrc_60 - isrc_20)/0.06*1e3
+echo "g_ms = $&g_ms"
+echo "g_o_ms = $&g_o_ms"
+meas dc ipd_max max ipd
+meas dc isrc_max max isrc
+
+* ADAPTIVE TAIL LOOP GAIN
+* The boost output is 0.8 of the level current and the adaptive tail returns 0.75 of it
+* on top of the 10 uA standby tail. With a share 2f-1 of a tail increment reaching the
+* level node, the loop gain is 0.75 I_level / I_tail, largest at full drive.
+let level = -i(vboost)/0.8
+let tail = 10u + 0.75*level
+let loop = 0.75*level/tail
+meas dc loop_gain_max max loop
 .endc
 .end
