@@ -9,7 +9,7 @@ VLOAD iload_set 0 100u
 * Copies of MN_PD's and MP_SRC's source resistors, each fed 1 mA, give their
 * value at the corner, so the drops across the cell's own turn into currents.
 IRPD 0 rpd_probe 1m
-XRPD_COPY rpd_probe 0 sky130_fd_pr__res_generic_po w=1 l=4
+XRPD_COPY rpd_probe 0 sky130_fd_pr__res_generic_po w=4 l=4
 IRSRC 0 rsrc_probe 1m
 XRSRC_COPY rsrc_probe 0 sky130_fd_pr__res_generic_po w=2 l=4
 

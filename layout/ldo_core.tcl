@@ -7,7 +7,7 @@ array set size {
     pair          {nfet_05v0_nvt   4     4    2}
     load          {pfet_g5v0d10v5  2     4    2}
     tail          {nfet_g5v0d10v5  2     2    2}
-    pull_down     {nfet_g5v0d10v5  2     0.5  8}
+    pull_down     {nfet_g5v0d10v5  2     0.5  14}
     source        {pfet_g5v0d10v5  2     0.5  5}
     source_master {pfet_g5v0d10v5  2     0.5  1}
     sink          {nfet_g5v0d10v5  2     0.5  5}
@@ -26,7 +26,7 @@ array set size {
     dummy_p2      {pfet_g5v0d10v5  2     2    1}
 }
 array set resistor_size {
-    pd_limit   {1 4}
+    pd_limit   {4 4}
     src_limit  {2 4}
 }
 set cc_unit {28.2 28.2}
