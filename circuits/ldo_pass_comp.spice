@@ -23,7 +23,7 @@ XMSK vout drv_sk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=25 ad=0.58 as=
 * MP_CH pulls through MN_CL, whose gate sits one NMOS drop above a replica of the
 * light-load gate voltage, so the pull-up fades out there and never reaches VIN
 * native devices: with 2.4 V of source bias a 5 V follower needed a gate above VIN
-XMCHD drv_ch drv_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCHD drv_ch drv_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ MP_CH is 50 x, so less of the slope current is lost in the master
 * 20 nA bleed takes the charge sensor's rest current, so MP_CH stays off at rest
 XMCHB drv_ch pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMCH pullup drv_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=25 ad=0.58 as=0.58 pd=4.58 ps=4.58
