@@ -70,8 +70,4 @@ XMHR rest_ch rest_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as
 XMHD hold_ch hold_ch rest_ch rest_ch sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHB hold_ch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter unit, 0.5 uA
 XMHF vss hold_ch drv_ch drv_ch sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS
-XCW1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCW2 tail vin sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ldo_charge_sensor

@@ -95,8 +95,4 @@ XM21 hold hold rest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 
 XM22 rest rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XM23 vin hold level vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM24 vin hold drv_pd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-XCW1 mirror vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCW2 tail vin sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends ldo_discharge_sensor
