@@ -6,7 +6,7 @@
 VLOAD iload_set 0 pwl(0 100u 20u 100u 21u 1m 30u 1m 31u 10m)
 
 .control
-save v(vload) v(ibias) v(xdut.xcore.fb) v(xdut.xcore.gate) i(vins) i(rvin)
+save v(vload) v(ibias) v(xdut.fb) v(xdut.xcore.gate) i(vins) i(rvin)
 tran 20n 40u
 meas tran vout_v avg v(vload) from=19u to=20u
 meas tran vout_v avg v(vload) from=29u to=30u

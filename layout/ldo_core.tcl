@@ -5,9 +5,9 @@
 # 0.6 um and 1.2 um. A unit narrower than its track is cut at its centre and jogs to the
 # track in metal2, so no track may cross it at the centre line.
 array set size {
-    pair          {nfet_05v0_nvt   4     4    2}
+    pair          {nfet_05v0_nvt   4     2    4}
     load          {pfet_g5v0d10v5  2     4    2}
-    tail          {nfet_g5v0d10v5  2     2    2}
+    tail          {nfet_g5v0d10v5  3     2    1}
     pull_down     {nfet_g5v0d10v5  2     0.5  14}
     source        {pfet_g5v0d10v5  2     0.5  5}
     source_master {pfet_g5v0d10v5  2     0.5  1}
@@ -55,7 +55,7 @@ array set size {
     discharge_share_limit   {nfet_g5v0d10v5  2.5   2    1}
     discharge_rest          {nfet_g5v0d10v5  7.5   0.5  4}
     discharge_hold          {nfet_g5v0d10v5  0.42  1    1}
-    discharge_follower      {nfet_g5v0d10v5  4     1    1}
+    discharge_follower      {nfet_g5v0d10v5  1     4    1}
     discharge_follower_pd   {nfet_g5v0d10v5  2     1    1}
 }
 
@@ -69,7 +69,7 @@ array set size {
     charge_adapt_sink       {nfet_g5v0d10v5  1.5   0.5  1}
     charge_boost            {nfet_g5v0d10v5  1.6   0.5  1}
     charge_slope_diode      {nfet_g5v0d10v5  9     1    2}
-    charge_slope_copy       {nfet_g5v0d10v5  8     1    2}
+    charge_slope_copy       {nfet_g5v0d10v5  6.75  1    2}
     charge_hold_bias        {nfet_g5v0d10v5  2     8    1}
     charge_tail             {pfet_g5v0d10v5  4     2    1}
     charge_slope_bias       {pfet_g5v0d10v5  4     2    1}
@@ -163,7 +163,7 @@ array set pattern {
     discharge_hold     {D H L P D}
     discharge_pair     {D A B B A A B B A D}
     discharge_slope    {D S A S D}
-    discharge_tail     {D T T W T T T D}
+    discharge_tail     {D T W T T D}
     discharge_adapt    {D A B H D}
     discharge_enable   {D E P D}
     charge_mirror      {D A B D}
@@ -172,7 +172,7 @@ array set pattern {
     charge_slope       {D O O S O O D}
     charge_hold_bias   {D B D}
     charge_pair        {D A B B A A B B A D}
-    charge_bias        {D Z T B T T R R R R R R D}
+    charge_bias        {D Z T B T T R R R R R D}
     charge_switch      {D W A C D}
     charge_rest        {D R R R R D}
     charge_hold        {D H D}
@@ -588,7 +588,7 @@ set input [place_row p $row_kinds(pair) pair 0 $pattern(pair)]
 set mirror [place_row n $row_kinds(load) load 0 $pattern(load)]
 columns 2.6 {vin vss vref fb gate nbias boost mirror}
 
-# tail, four bias units as two generated units of two fingers
+# tail, three bias units as two generated units of one finger
 sd [of $tail T] 0 -0.6 vss
 sd [of $tail T] 1 0.6 boost
 gt [of $tail T] 1 nbias
