@@ -65,7 +65,7 @@ XMSO drv_ch slope vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=1 nf=4 ad=15.66 as
 * takes the difference and holds drv_ch where MP_CH carries about 0.2 uA. Deeper would
 * slow a firing, and shallower moves VOUT by about 20 mV for each uA on the gate at rest.
 * The 2 uA margin also covers mismatch and drain-voltage error between mirror and source.
-XMSR drv_ch pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 units, 10 uA
+XMSR drv_ch pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 6 units, 12 uA
 XMHR rest_ch rest_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 120 x the MP_CH master
 XMHD hold_ch hold_ch rest_ch rest_ch sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHB hold_ch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter unit, 0.5 uA

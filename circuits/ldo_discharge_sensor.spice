@@ -8,8 +8,8 @@ XC_F vout slope sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 XR_F slope slope_bias vss sky130_fd_pr__res_high_po_0p69 l=9.4  $ 5 kohm
 XC_HOLD slope_bias vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 XMP_DIODE slope_bias slope_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one nbias unit, 2 uA
-XMP_SLOPE drv_pd slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4 ad=8.7 as=8.7 pd=58.32 ps=58.32  $ 3 x the diode, 6 uA at rest
+XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ three quarters of an nbias unit, 1.5 uA
+XMP_SLOPE drv_pd slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4 ad=8.7 as=8.7 pd=58.32 ps=58.32  $ 3 x the diode, 4.5 uA at rest
 
 * SLOPE STAGE PARK
 * In power-down slope_bias is pulled to VIN, and after EN the diode bias takes about 1.5 us to bring
@@ -23,7 +23,7 @@ XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.
 * Sinks 1.7 x the copy's rest current, so MN_PD stays off at rest. The copy runs high with its
 * drain near 0.5 V, most at ff_hot, and a smaller surplus let MN_PD fire twice on the partial
 * steps there. The rest clamp supplies the difference.
-XMN_CANCEL drv_pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5.1 l=2 m=2 ad=1.48 as=1.48 pd=10.78 ps=10.78
+XMN_CANCEL drv_pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.8 l=2 m=2 ad=1.1 as=1.1 pd=8.38 ps=8.38
 
 * GATE PULL-DOWN MASTER
 XM5 drv_pd drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MN_PD is 14 x this
@@ -68,6 +68,12 @@ XM14 tail enb_h tail_on vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.
 XM15 adapt level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM16 adapt adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM17 tail adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LEVEL DRIVE ONTO DRV_PD
+* A small copy of the adaptive tail, so only a level stage near its limit gets past the rest
+* cancel's surplus. It pulls the gate down while VOUT sits at the trip after a wake, where
+* the amplifier alone slewed it in microseconds and the wake missed 2 us at ss_cold.
+XM27 drv_pd adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 
 * AMPLIFIER BOOST
 * 0.8 x level, about 32 uA into the amplifier tail at full drive

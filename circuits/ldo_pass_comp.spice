@@ -33,12 +33,12 @@ XMCH pullup drv_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=25 ad=0.58 a
 XMCL pullup vclamp gate vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CLAMP REFERENCE
-* one pass finger at 2 uA replicates the gate voltage of 0.2 mA through the pass
+* one pass finger at about 1 uA, the replica sink less the clamp diode's bias, replicates
+* the gate voltage of 0.1 mA through the pass
 XMREP replica replica vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMCLD vclamp vclamp replica vss sky130_fd_pr__nfet_05v0_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCLB vclamp pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCLB vclamp pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 1 uA
 XMRB1 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRB2 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT LIMITS
 * Source degeneration bounds MP_SRC near 5 mA when a wake from 0 V drives the discharge

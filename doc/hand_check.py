@@ -87,3 +87,40 @@ def step(corner, load_from, load_to, c_d, lag, gain_gate, gain_out, dead_zone, g
         extreme = max(extreme, -sign * v_out)
         time += dt
     return extreme
+
+
+# SENSORS AS BUILT
+# C_d in effect is the gate charge moved by the output's extreme over the output's
+# excursion, and the lag is the delay from the 20 mV crossing to 0.1 mA on the gate,
+# both from the sensor_delay and charge_delay block decks and the step bench (schematic).
+PLAN = {"c_d": 15e-12, "lag": 1e-9, "gain_gate": 60e-6, "gain_out": 4.5e-3}
+DISCHARGE = {"c_d": 7.3e-12, "lag": 3.6e-9, "gain_gate": 0.58e-3, "gain_out": 3.9e-3}
+CHARGE = {"c_d": 18.9e-12, "lag": 4.3e-9, "gain_gate": 0.1e-6, "gain_out": 2.1e-3}
+DEAD_ZONE = 0.025
+
+
+def excursion(corner, on, sensor):
+    loads = (0.1e-3, 10e-3) if on else (10e-3, 0.1e-3)
+    return 1e3 * step(corner, *loads, sensor["c_d"], sensor["lag"], sensor["gain_gate"],
+                      sensor["gain_out"], DEAD_ZONE, 3e-3, 5e-3)
+
+
+def main():
+    print("| Sensor | tt undershoot | tt overshoot | ss_hot undershoot | ss_hot overshoot |")
+    print("|---|---|---|---|---|")
+    none = {"c_d": 0.0, "lag": 1e-9, "gain_gate": 0.0, "gain_out": 0.0}
+    for name, falling, rising in (("amplifier only", none, none), ("plan, 15 pF in 1 ns", PLAN, PLAN),
+                                  ("as built", DISCHARGE, CHARGE)):
+        cells = [f"{excursion(corner, on, falling if on else rising):.0f} mV"
+                 for corner in ("tt", "ss_hot") for on in (True, False)]
+        print(f"| {name} | " + " | ".join(cells) + " |")
+    print()
+    print("| Load | gm | Discharge sensor | Charge sensor | Plan |")
+    print("|---|---|---|---|---|")
+    for load, gm in zip(LOADS, PASS_GM["tt"]):
+        ratios = [damping(gm, s["c_d"], s["gain_gate"], s["gain_out"], s["lag"]) for s in (DISCHARGE, CHARGE, PLAN)]
+        print(f"| {load * 1e3:g} mA | {gm * 1e3:.2f} mS | " + " | ".join("overdamped" if r >= 1 else f"{r:.2f}" for r in ratios) + " |")
+
+
+if __name__ == "__main__":
+    main()

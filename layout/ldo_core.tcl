@@ -5,7 +5,7 @@
 # 0.6 um and 1.2 um. A unit narrower than its track is cut at its centre and jogs to the
 # track in metal2, so no track may cross it at the centre line.
 array set size {
-    pair          {nfet_05v0_nvt   4     2    4}
+    pair          {nfet_05v0_nvt   4     4    2}
     load          {pfet_g5v0d10v5  2     4    2}
     tail          {nfet_g5v0d10v5  3     2    1}
     pull_down     {nfet_g5v0d10v5  2     0.5  14}
@@ -18,7 +18,7 @@ array set size {
     clamp         {nfet_05v0_nvt   2     0.9  4}
     clamp_diode   {nfet_05v0_nvt   2     0.9  1}
     replica       {pfet_g5v0d10v5  2     0.5  5}
-    clamp_bias    {pfet_g5v0d10v5  2     2    2}
+    clamp_bias    {pfet_g5v0d10v5  2     4    2}
     replica_bias  {nfet_g5v0d10v5  2     2    1}
     dummy_n05     {nfet_g5v0d10v5  2     0.5  1}
     dummy_p05     {pfet_g5v0d10v5  2     0.5  1}
@@ -37,6 +37,7 @@ array set size {
     discharge_tail_switch   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_diode   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_copy    {pfet_g5v0d10v5  4     0.5  1}
+    discharge_level_drive   {pfet_g5v0d10v5  4     0.75 1}
     discharge_hold_bias     {pfet_g5v0d10v5  0.8   4    1}
     discharge_enable_p      {pfet_g5v0d10v5  1     0.5  1}
     discharge_park          {pfet_g5v0d10v5  2     0.5  1}
@@ -49,8 +50,8 @@ array set size {
     discharge_share         {nfet_g5v0d10v5  2     0.5  1}
     discharge_adapt_sink    {nfet_g5v0d10v5  1.5   0.5  1}
     discharge_boost         {nfet_g5v0d10v5  1.6   0.5  1}
-    discharge_cancel        {nfet_g5v0d10v5  5.1   2    1}
-    discharge_diode_bias    {nfet_g5v0d10v5  2     2    1}
+    discharge_cancel        {nfet_g5v0d10v5  3.8   2    1}
+    discharge_diode_bias    {nfet_g5v0d10v5  1.5   2    1}
     discharge_dead_zone     {nfet_g5v0d10v5  2     8    1}
     discharge_share_limit   {nfet_g5v0d10v5  2.5   2    1}
     discharge_rest          {nfet_g5v0d10v5  7.5   0.5  4}
@@ -121,7 +122,7 @@ array set pattern {
     sink       {D K K K K K D}
     pull_down  {D P D}
     clamp      {D C C M C C C D}
-    refn       {D R R D}
+    refn       {D R D}
     source     {D S S S S S M S S S S S D}
     pull_up    {D L C C M C C C D}
     refp       {D R R B D}
@@ -138,7 +139,7 @@ array set row_kinds {
     discharge_pair     {D discharge_pair A discharge_pair B discharge_pair}
     discharge_slope    {D discharge_slope A discharge_slope_diode S discharge_slope}
     discharge_tail     {D dummy_p2 T discharge_tail W discharge_tail_switch}
-    discharge_adapt    {D dummy_p05 A discharge_adapt_diode B discharge_adapt_copy H discharge_hold_bias}
+    discharge_adapt    {D dummy_p05 A discharge_adapt_diode B discharge_adapt_copy H discharge_hold_bias X discharge_level_drive}
     discharge_enable   {D dummy_p05 E discharge_enable_p P discharge_park}
     charge_mirror      {D charge_mirror A charge_mirror B charge_mirror}
     charge_output      {D dummy_n05 E charge_output_off O charge_output_diode W charge_pull_drive}
@@ -164,7 +165,7 @@ array set pattern {
     discharge_pair     {D A B B A A B B A D}
     discharge_slope    {D S A S D}
     discharge_tail     {D T W T T D}
-    discharge_adapt    {D A B H D}
+    discharge_adapt    {D A B H X D}
     discharge_enable   {D E P D}
     charge_mirror      {D A B D}
     charge_output      {D E O W D}
@@ -172,7 +173,7 @@ array set pattern {
     charge_slope       {D O O S O O D}
     charge_hold_bias   {D B D}
     charge_pair        {D A B B A A B B A D}
-    charge_bias        {D Z T B T T R R R R R D}
+    charge_bias        {D Z T B T T R R R R R R D}
     charge_switch      {D W A C D}
     charge_rest        {D R R R R D}
     charge_hold        {D H D}
@@ -950,11 +951,12 @@ ring_link discharge_tail vin
 
 # adaptive tail mirror and the rest clamp bias XM20
 set row $placed(discharge_adapt)
-sd [of $row {A B H}] 0 -0.6 vin
+sd [of $row {A B H X}] 0 -0.6 vin
 sd [of $row B] 1 0.6 tail
 sd [of $row H] 1 0 hold
+sd [of $row X] 1 1.2 drv_pd
 diode_tie [of $row A]
-gt [of $row {A B}] 1 adapt
+gt [of $row {A B X}] 1 adapt
 gt [of $row H] -1 pbias
 ring_link discharge_adapt vin
 

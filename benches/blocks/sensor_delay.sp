@@ -48,7 +48,7 @@ echo "q_pd_pc = $&q_pd_pc"
 
 * DELAYS AND LIMITS
 meas tran t_pd when ipd=5u rise=1
-meas tran t_src when isrc=0.1m rise=1
+meas tran t_src when isrc=50u rise=1
 let delay_pd_ns = (t_pd - t_cross)*1e9
 let delay_src_ns = (t_src - t_cross)*1e9
 echo "delay_pd_ns = $&delay_pd_ns"

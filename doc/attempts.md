@@ -39,3 +39,62 @@ These runs use the step bench of signoff/ldo_pass_comp.toml, which puts the extr
 | 6 | schematic | ss_cold, tt, ss_hot, ff_hot | 296, 342, 389, 385 mV | 238, 259, 284, 272 mV | `signoff sim signoff/ldo_pass_comp.toml step --corner CORNER --schematic --out /tmp/lay/comp_CORNER_sch` (tt in /tmp/lay/comp_tt_sch) |
 
 Drawing costs 3 to 6 mV at each corner, so the row stays pending for the reason given above.
+
+## Sensors with slope stages (schematic)
+
+The sensors were rebuilt around a slope stage each, as the design review of the first circuit asks (R13, R21, R22, R26). Runs are `signoff sim signoff/ldo.toml BENCH --corner CORNER --out DIR` on the schematic in a work copy whose other sensor was still the first circuit's, so each sensor's own row is the figure to read. The run folders were scratch folders and are not kept. "load_step" names the full bench, "step" the short one.
+
+### Discharge sensor (undershoot, limit 250 mV)
+
+| # | Change | Undershoot | Notes |
+|---|---|---|---|
+| 15 | C_f 0.23 pF into a 2 uA PMOS diode, copy 2 x, MN_PD 32 x, rest cancel 1.2 then 1.6 x | 308 mV (step, tt) | rest cycle of ±23 mV at 0.1 mA |
+| 16 | diode 4 uA, copy 1 x, C_f 0.6 pF, MN_PD 24 x; then L = 1 | 324 mV | output not settled before the edge |
+| 17 | wider diode, a share of the level current added | 296 mV | |
+| 18 | C_f 1.2 pF | 270 mV tt, 280 mV ss_hot | |
+| 19 | C_f 1.8 pF | 256 mV (load_step, tt) | double firings |
+| 20 | level share removed | 256 mV | |
+| 21 | 1 uA diode, copy 6 x, C_f 3.6 pF | 209 mV | 22 to 27 firings an edge, a limit cycle |
+| 22 | the copy's gate coupled by C_f and fed from the diode through R_f (10 kohm) and C_hold | 243 mV | two firings on the full edge |
+| 23 | R_f 5 kohm | 252 mV, one firing an edge | wake peak 1.99 V at tt and 2.06 V at ff_hot |
+| 24 | slope current also onto MP_SRC; level-share variants | 251 to 252 mV | wake peak still 2.04 to 2.07 V at ff_hot |
+| 25 | R_f 2 kohm | 276 mV | reverted |
+| 26 | slope stage parked at VIN in power-down, so it arms after the wake | 252 mV | wake peak 1.857 V |
+| 27 | diode 2 uA, copy 3 x, C_hold 0.9 pF | 231 mV tt, 266 mV ss_hot | up to 7 firings an edge |
+| 28 | C_hold 1.8 pF, share filtered | 235 mV | double firings |
+| 29 | MN_PD 12, 14 and 10 x, cancel 1.7 x | 245 to 281 mV over tt and ff_hot | undershoot against firings |
+| 30 | MN_PD 14 x, cancel 1.7 x, MN_PD's source resistor 48 ohm | 247 mV tt, 285 ss_hot, 278 ff_hot, 212 ss_cold (load_step) | one firing an edge, taken |
+
+### Charge sensor (overshoot, limit 250 mV)
+
+| # | Change | Overshoot, tt / ss_hot / ff_hot / ss_cold | Notes |
+|---|---|---|---|
+| 15 | C_f 0.17 pF, 3 x mirror, drv_ch resting at VIN, I·R dead zone | 253 mV at tt | a few uA need 20 ns to swing MP_CH |
+| 16 | drv_ch held just below conduction by a follower, 1 uA diode, 4 x mirror, C_f 0.7 pF | 182 / 208 / 207 / 152 mV | |
+| 17 | C_f 0.9 pF | — / 205 / 205 / — mV | |
+| 18 | diode and mirror at L = 0.5 | 110 mV at ss_hot | not taken: MP_CH on at rest, VOUT 26 mV low |
+| 19 | 8 x from 1 uA | 158 / 181 / 186 / 126 mV | VOUT 20 mV low at tt and ss_cold |
+| 20 | rest source of 6 units, tail 8 uA | 167 / 184 / 185 / 140 mV | |
+| 21 | level copy onto drv_ch cut to 0.42/6, tail 6 uA, mirror 3.6 x | 175 / 193 / 196 / 147 mV | |
+| 22 | C_f 1.1 then 1.4 pF | 166 / 184 / 187 / 140 mV | taken |
+
+### Both sensors together
+
+These runs put both new sensors in the regulator, amplifier and compensation devices as schematics (`--schematic`), step at the four corners and quiescent at tt.
+
+| # | Change | Undershoot tt / ss_hot / ff_hot / ss_cold | Overshoot tt | Quiescent, tt, worst of 5 |
+|---|---|---|---|---|
+| 31 | both sensors as above | 249 / 274 / 274 / 200 mV | 166 mV | 67.3 uA, over the 60 uA limit |
+| 32 | discharge level tail 10 to 6 uA; amplifier tail 8 to 6 uA with its pair 32/2 instead of 16/4 | 237 / 273 / 272 / 202 mV | 167 mV | 60.7 uA |
+| 33 | discharge rest cancel 1.45 x, step edge moved after the output settles | 243 / 281 / 273 / 210 mV | 166 mV | 60.0 uA |
+| 34 | discharge copy 2.5 x, cancel scaled | 249 / 287 / 278 / 215 mV | 166 mV | one sample at 85.8 uA: MN_PD on at rest |
+| 35 | copy 3 x, cancel 1.55 x; charge rest source 5 units and mirror 3 x | 246 / 283 / 276 / 212 mV | 168 mV | 58.2 uA |
+| 36 | cancel back to 1.7 x, discharge rest follower W/L 1/4 instead of 4/1 (level rests deeper, trip at ff_hot 5.8 to 11.5 mV at fb) | as 35 within 1 mV | 168 mV | 58.7 uA; taken |
+
+Attempt 34 and the rest bench at ff_hot over 30 samples showed that a cancel below 1.7 x lets MN_PD conduct at rest in some samples, which sets the charge sensor off and the pair cycles (270 uA of input current, 9 mV of ripple), so the cancel stays at 1.7 x.
+
+### Extracted core
+
+The four drawn cells cost 11 to 20 mV on the step bench. The drive lines carry most of it: about 0.37 mV for each fF on drv_pd and most of the charge sensor's cost on drv_ch (diagnostic runs on copies of signoff's decks with extracted capacitors removed, not kept). Rows placed in signal order, full-width fingers in the pairs, slope stages and mirrors, and the drive-line devices at the column end of their rows brought the discharge sensor's cost from 29 to 14 mV at tt and the charge sensor's from 22 to 13 mV, on the sizes of attempt 30 and 22.
+
+With the circuit of attempt 36 and all four cells extracted, the step bench reads 264 / 302 / 298 / 226 mV of undershoot and 188 / 205 / 208 / 162 mV of overshoot at tt / ss_hot / ff_hot / ss_cold (`signoff sim signoff/ldo.toml step --corner CORNER`). The overshoot row is met at every corner. The undershoot row is met at ss_cold only and stays in signoff/pending with these figures. The discharge slope stage reaches 0.1 mA of gate current 3.6 to 4.7 ns after the 20 mV crossing where the plan asks for about 1 mA within 2 ns, and the hand check shows that the undershoot follows that delay. A faster stage needs more rest current than the quiescent budget leaves: to reach 1 mA within 2 ns of the crossing the copy would have to rest near 20 uA, about 34 uA with its cancel, against the 2 uA that the budget has left (doc/hand_check.md).

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first circuit, with its cause and the fix that went in. Every figure here is from the schematic, from `signoff sim` of the named bench at the named corner with the cells of that moment, run in scratch configurations that are not kept.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in. Every figure here is from the schematic, from `signoff sim` of the named bench at the named corner with the cells of that moment, run in scratch configurations that are not kept.
 
 ## Regulation loop
 
@@ -14,6 +14,28 @@ Each entry is a failure met while building the first circuit, with its cause and
 - **Wake overshoot through MP_SRC.** With the faster start, the discharge sensor drove MP_SRC and MN_PD far past their intended limit (27 mA through the pass) and VOUT peaked at 2.1 V. Fix: source degeneration on MN_PD (200 ohm) and MP_SRC (100 ohm) of kit poly resistors.
 
 - **Trim off by an LSB at ss_hot.** The divider's speed-up pair (4.0 and 1.8 pF) held fb for about 0.5 us after each code step, so trim_sar's decision 750 ns later saw an output still moving, and the codes clustered at 3, 7, 24 and 28. One sample at ss_hot with the reference 3% high ended at -1.51%. Fix: the pair cut to 1.2 and 0.3 pF; the same sample set ends within -0.72% and the load step did not change.
+
+## Slope-stage sensors
+
+Figures in this part come from `signoff sim` runs on the schematic in scratch folders, unless an entry names the extracted core.
+
+- **Diode-input slope stage too slow.** A few uA of diode current behind a pF of C_f gives a time constant of 40 to 100 ns, so the stage followed the output's level, not its slope, and set off a limit cycle (22 to 27 firings an edge). Fix: the discharge sensor couples VOUT straight onto the copy's gate through C_f, with the gate's DC fed through R_f from a diode held by C_hold, and the charge sensor couples it onto a diode node that a 2 uA source holds.
+- **Copy current high at its drain voltage.** A 5 V PMOS copy at L = 0.5 carried 1.9 times its diode's current with 2.5 V more on its drain, and an NMOS mirror at L = 0.5 gave 7 uA for 4 uA, which turned MP_CH on at rest. Fix: L = 1 in both slope stages, and rest cancels sized for the worst corner (1.7 x in the discharge sensor, a 2 uA margin in the charge sensor).
+- **Re-enable peak.** Armed at once, the discharge slope stage took the gate down from VIN on the droop that follows EN, and VOUT peaked at 2.06 V at ff_hot. Fix: the slope stage's bias node is parked at VIN in power-down and arms about 1.5 us after EN.
+- **Slow settling at 0.1 mA after a wake.** While the slope stage arms, MP_SRC carries the light load at the discharge sensor's trip and the amplifier sees only the dead zone, so the gate came down at about 0.3 V/us and VOUT sat 20 to 45 mV low until 5 to 6 us after EN. A share of the level current through the slope diode, a wider amplifier pair (32/2) for more slew under boost, and the step bench's edge moved to 6 us after EN cover it. The wake row (1 mA, 2%) is met, and the light-load settling stays a note in signoff/pending.
+- **Sensors setting each other off.** A slope stage that took the gate too far made the output overshoot, the other sensor fired, and the first fired again (up to 7 firings an edge). Fix: MN_PD at 14 x its master and the 1.7 x rest cancel, one firing each edge at every corner.
+- **drv_ch resting at VIN.** A few uA of slope current needed over 20 ns to swing MP_CH. Fix: a follower holds drv_ch just below conduction, its gate set by a replica 120 times as wide as MP_CH's master.
+- **Quiescent current over budget.** Both slope stages together drew 67 uA at tt against 60 uA. Fix: the level tails of both sensors and the amplifier's tail cut to 6 uA, and the charge sensor's rest source to 5 units with its mirror at 3 x (58.7 uA worst of 5 samples).
+- **Rest cancel too small.** At 1.45 to 1.55 x, one sample of 30 at ff_hot had MN_PD conducting at rest, which fired the charge sensor, and the pair cycled with 270 uA of input current. Fix: the cancel stays at 1.7 x.
+- **Trip point low at ff_hot.** The discharge sensor's level node rested so near conduction at ff_hot that it tripped 5.8 mV below vref against a 14 mV I·R drop. Fix, in part: the rest follower cut from W/L = 4/1 to 1/4, so the node rests deeper (trip 11.5 mV). Two of 30 samples at ff_hot still conduct at rest (doc/mismatch.md).
+- **Quarter-unit bias by length.** A copy of the nbias unit at L = 8 gave 0.37 uA instead of 0.5 uA, a 12.7 mV dead zone. Fix: L = 6 in the charge sensor's copy.
+
+## Drawn sensors
+
+- **Wire capacitance on the drive lines.** The first drawing of the sensors added 29 mV of undershoot and 22 mV of overshoot at tt (extracted). Most of it sat on drv_pd and drv_ch (about 0.37 mV for each fF on drv_pd). Fix: rows in signal order, full-width fingers, the drive-line devices at the column end of their rows and the drive-line columns first, 14 and 13 mV.
+- **A MIM unit placed on an identical one.** Magic refused C_hold ("Can't place a cell on an exact copy of itself") because it was generated at the origin on top of C_f. The script generates each MIM unit at its own place.
+- **Metal1 notch at narrow risers.** A 0.26 um riser met a 0.32 um via pad 5 nm above the gate bar (met1.2). Risers are 0.32 um wide.
+- **Narrow follower shorted.** A 0.42 um wide rest follower put its source and drain tracks on one strip and LVS found level joined to vin. The follower is w = 1 um, l = 4 um in the schematic and the drawing.
 
 ## Benches
 

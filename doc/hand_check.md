@@ -1,55 +1,75 @@
 # Hand check of the load steps
 
-The droop equations of Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (section II, equations 2-1 to 2-17, and section III, equations 3-1 to 3-5), treat the load as a current with no capacitance beside it. Here the 200 pF at the load takes the whole 10 mA step during the edge, so we work the same charge balance on two nodes instead: the gate node (C_gs + C_c) and the output node (C_L + C_c), with the pass current a function of the gate voltage alone.
+The droop equations of Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (section II, equations 2-1 to 2-17, and section III, equations 3-1 to 3-5), treat the load as a current with no capacitance beside it. Here the 200 pF at the load takes the whole 10 mA step during the edge, so we work the same charge balance on two nodes: the gate node (C_gs + C_c) and the output node (C_L + C_c), with the pass current a function of the gate voltage. doc/hand_check.py integrates these equations and computes the damping below; every table in this note that carries its figures was printed by that script (`python3 doc/hand_check.py`).
 
 ## Values used
 
 | Quantity | Value | Source |
 |---|---|---|
 | C_L | 200 pF | bench load |
-| C_c | 8.0 pF | cap_mim_m3_1, 63 x 63 um |
+| C_c | 8.06 pF | five cap_mim_m3_1 units of 28.2 x 28.2 um |
 | C_gs | 2.5 pF | MP_PASS, 1000 um2 of 5 V gate oxide, estimate |
 | D = C_gs C_L + C_c (C_gs + C_L) | 2120 pF2 | |
-| k = C_c / (C_c + C_gs) | 0.76 | share of an output move that the gate follows |
-| V_SG of MP_PASS at 0.1, 1, 10 mA | 0.861, 0.994, 1.222 V | pass_iv block deck, tt, 1.8 V drain, schematic |
-| gm of MP_PASS at 0.1, 1, 10 mA | 1.89, 15.1, 62.4 mS | same deck |
-| G, MN_PD current per volt of VOUT | 0.8 mS | sensor_transfer block deck, tt, 20 to 60 mV at fb, schematic |
-| G_o, MP_SRC current per volt of VOUT | 4.5 mS | same deck |
+| V_SG of MP_PASS at 0.1, 1, 10 mA | 0.861, 0.994, 1.222 V (tt); 0.803, 0.957, 1.216 V (ss_hot) | pass_iv block deck, schematic |
+| gm of MP_PASS at 0.1, 1, 10 mA | 1.89, 15.1, 62.4 mS (tt) | same deck |
+| Dead zone referred to VOUT | 25 mV | discharge_trip and charge_trip block decks |
 
-## Load-on step, 0.1 to 10 mA
+## Equations
 
-While the discharge sensor has not yet acted, the only thing moving the gate is C_c. The gate follows the output by k, and the pass reaches the load current when V_SG has grown by 1.222 - 0.861 = 0.361 V. Any charge Q_g that the sensor and the amplifier take off the gate before that moment adds Q_g / (C_gs + C_c) of gate movement:
+With i_g the sensors' and amplifier's current out of the gate and i_o the current that they put onto VOUT,
 
-    undershoot = (0.361 V - Q_g / 10.5 pF) / k
+    (C_gs + C_c) dV_g/dt - C_c dV_o/dt = -i_g
+    (C_L + C_c) dV_o/dt - C_c dV_g/dt = I_pass(V_SG) - I_load + i_o
 
-| Gate charge delivered before the minimum | Undershoot |
-|---|---|
-| none (C_c alone) | 474 mV |
-| 1.0 pC | 349 mV |
-| 1.79 pC | 250 mV |
+The pass current is taken as exponential in V_SG between the deck's three points. Each sensor gives
 
-The simulated undershoot at tt is 334 mV (whole signoff run, load_step at tt, schematic), which matches about 1.1 pC delivered in time. The discharge sensor needs about 5 ns after the dead-zone crossing to bring drv_pd into conduction (fine transient of the load-on edge, tt), and the sensor_delay block deck reads 11 ns to 0.1 mA of MN_PD and 14 ns to 0.5 mA of MP_SRC for a 100 mV step at fb in 10 ns (tt, schematic). To reach 250 mV the 1.79 pC must arrive within about 5 ns of the edge's start, which means about 0.45 mA of gate pull-down starting within 1 ns of the crossing. The present sensors are about five times too slow for that, and more MN_PD or MP_SRC width does not help (doc/attempts.md).
+    i_g = C_d |dV_o/dt| + G (|ΔV_o| - 25 mV),   i_o = G_o (|ΔV_o| - 25 mV)
 
-## Load-off step, 10 to 0.1 mA
+in the direction that corrects the output only, both through a first-order lag for the stage's delay, and the amplifier gives its boosted tail (40 uA) while the output is outside the dead zone. Linearised with the lag τ on the sensor's currents, the sensor loop is the cubic
 
-The same balance runs the other way. MN_SK takes up to about 1 mA straight off VOUT, so the output peaks when the pass current has fallen to about 1.1 mA, a V_SG of about 1.00 V. With C_c alone that needs (1.222 - 1.00) / 0.76 = 290 mV of overshoot. MP_CH and the boosted amplifier take it to the simulated 254 mV at tt.
+    (1 + sτ) s² (C_L + C_c)(C_gs + C_c) + s G_o (C_gs + C_c) = (s C_c - gm)(s C_c (1 + sτ) + s C_d + G)
 
-## Recovery
+which with τ = 0 is the design review's D·s² + [gm (C_c + C_d) - C_c G + (C_gs + C_c) G_o]·s + gm·G = 0.
 
-After load-on the pass current overshoots the load and the charge sensor does not fire, so the output returns through the boosted amplifier (40 uA into C_c, about 4 V/us at the gate). The simulated recovery to 2% is 32 ns at tt. After load-off the surplus output charge is 200 pF x (254 - 36) mV = 44 pC, which MN_SK's 1 mA removes in about 45 ns. The simulated figure is 165 ns at tt, because MN_SK turns off as VOUT nears the dead zone and the amplifier brings the gate back at its own slew rate.
+## Sensors as built
+
+C_d in effect is the gate charge moved by the output's extreme divided by the output's excursion, and the delay is the time from the output's 20 mV crossing to 0.1 mA on the gate. Both come from the step bench with the gate current read in a scratch copy and from the sensor_delay and charge_delay block decks, on the schematic at tt. G and G_o come from the sensor_transfer and charge_transfer block decks at tt.
+
+| Quantity | Discharge sensor | Charge sensor | Plan |
+|---|---|---|---|
+| C_f | 1.8 pF onto the copy's gate | 1.4 pF onto the diode | |
+| Rest current of the slope stage | 2 uA diode, 6 uA copy, 10.2 uA cancel | 2 uA diode, about 8 uA source | 2 to 4 uA |
+| C_d in effect | 7.3 pF | 18.9 pF | 15 pF |
+| Delay, crossing to 0.1 mA | 3.6 ns (4.7 ns ss_hot) | 4.3 ns (5.1 ns ss_hot) | 1 ns |
+| Peak gate current, full step | 0.70 mA | 0.59 mA | about 1 mA |
+| G onto the gate | 0.58 mS, through the slope diode behind C_hold | 0.16 uS | 60 uS at most |
+| G_o onto VOUT | 3.9 mS | 2.1 mS | |
+| Adaptive tail, largest loop gain | 0.64 (0.54 ss_hot) | 0.77 (0.69 ss_hot) | below 1 |
+
+Both slope stages work on large signals rather than as current mirrors. The discharge sensor couples VOUT onto the gate of a PMOS copy through C_f, and the charge sensor couples it onto an NMOS diode that a 2 uA source holds, so the copy's current grows e-fold for about 36 mV (discharge) or 60 mV (charge) of output move. A diode-input stage of 1 ns would need gm·τ = C_f at a few uA, which no MIM of useful size allows.
+
+## Load steps
+
+| Sensor | tt undershoot | tt overshoot | ss_hot undershoot | ss_hot overshoot |
+|---|---|---|---|---|
+| amplifier only | 401 mV | 256 mV | 460 mV | 292 mV |
+| plan, 15 pF in 1 ns | 163 mV | 102 mV | 184 mV | 114 mV |
+| as built | 249 mV | 116 mV | 277 mV | 129 mV |
+
+The plan's row reproduces the design review's ideal injections (R26: 165 / 129 mV at tt and 193 / 148 mV at ss_hot) within 27 mV. The simulated schematic gives 246 / 168 mV at tt and 283 / 186 mV at ss_hot (step bench, attempt 36 in doc/attempts.md), and the extracted core 264 / 188 and 302 / 205 mV. The undershoot matches the hand figure within 6 mV. The hand overshoot is 50 mV low, because the charge stage acts only once its copy passes its rest source (about 15 mV at VOUT), which a first-order lag does not hold.
+
+The undershoot follows the delay. At 3.6 ns the discharge sensor's charge comes in after most of the droop, and the integration needs the plan's 1 ns to reach 200 mV. The copy's current at the 20 mV crossing plus about 25 mV more (2 ns later) is its rest current times e^(45/36), so 1 mA on the gate (71 uA in the copy at 14 x) needs about 20 uA of rest in the copy, 34 uA with its cancel. The regulator has 58.7 uA of its 60 uA budget in use at tt, which is why the undershoot row stays pending.
 
 ## Sensor loop damping
 
-With a sensor on, the two nodes obey
+| Load | gm | Discharge sensor | Charge sensor | Plan |
+|---|---|---|---|---|
+| 0.1 mA | 1.89 mS | 0.67 | overdamped | overdamped |
+| 1 mA | 15.10 mS | 0.97 | 0.63 | overdamped |
+| 10 mA | 62.40 mS | 0.70 | 0.52 | 0.70 |
 
-    D s^2 + [C_c (gm - G) + (C_gs + C_c) G_o] s + gm G = 0
+Every case holds the 0.5 that the plan asks for with the delay included. The linear form is optimistic for a stage with a threshold. Some attempts that it called damped fired two to seven times an edge in load_step, where the two sensors set each other off. The firing count of the load_step bench is therefore the test, and it reads at most one firing of each sensor per edge at every corner in the whole run that the README names.
 
-where G is the current the sensor puts on the gate per volt of VOUT and G_o the current it puts straight onto VOUT. The design review's form has G_o = 0. Current on the gate first drags VOUT the wrong way through C_c, so G takes damping away, and G_o adds it. The damping ratio is the s term over 2 sqrt(D gm G).
+## Recovery
 
-| Load | gm | Damping, first circuit (G 2.8 mS, G_o 5.6 mS) | Damping, now (G 0.8 mS, G_o 4.5 mS) |
-|---|---|---|---|
-| 0.1 mA | 1.89 mS | 0.24 | 0.49 |
-| 1 mA | 15.1 mS | 0.26 | 0.51 |
-| 10 mA | 62.4 mS | 0.44 | 0.83 |
-
-The first circuit's gains come from the same transfer deck run on that circuit, which is not kept. Its 0.26 at 1 mA is the limit cycle that load_step showed at 1 mA (doc/failures.md). The present circuit fires each sensor once per edge at tt. These ratios leave out the sensors' own delay of several ns, which takes damping away, so 0.49 at 0.1 mA is a best case.
+After load-on the pass current overshoots the load and the output returns through the boosted amplifier and MP_SRC. After load-off the surplus charge, 200 pF times the overshoot less the 36 mV band, goes out through MN_SK at up to 0.7 mA, and the amplifier brings the gate back at its own slew rate. Both figures are in the README's table.
