@@ -72,7 +72,7 @@ XM17 tail adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 * A small copy of the adaptive tail, so only a level stage near its limit gets past the rest
 * cancel's surplus. It pulls the gate down while VOUT sits at the trip after a wake, where
 * the amplifier alone slewed it in microseconds and the wake missed 2 us at ss_cold.
-XM27 drv_pd adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM27 drv_pd adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
 * AMPLIFIER BOOST

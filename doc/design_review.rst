@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before transistors were drawn, by reading and hand calculation only. The table keeps every finding with its failing case, the fix that went into the circuit, the test or run that covers it and what that run shows now. Figures are from the schematic, at tt unless a corner is named, from the runs that doc/attempts.md and the README name.
+The plan was reviewed twice before transistors were drawn, by reading and hand calculation only, and the first circuit and the revised plan once more (R13 to R26). The table keeps every finding with its failing case, the fix that went into the circuit, the test or run that covers it and what that run shows now. Figures are from the schematic, at tt unless a corner is named, from the runs that doc/attempts.md and the README name.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,87 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - MN_PD and MP_SRC bounded by source degeneration, bias kick so that the sensors act before VOUT drains; peak VOUT made a row.
      - wake_peak_vout row (project's own, 1.98 V), every corner.
      - Peak 1.88 V at ff_hot (2.03 V before the fix).
+   * - R13
+     - The sensors moved 0.58 pC onto the gate, too late (0.1 mA 8 ns after the 20 mV crossing); undershoot 334 to 387 mV.
+     - serious
+     - A slope stage in each sensor (C_f from VOUT into the copy's gate or a held diode) drives MN_PD or MP_CH; MN_PD at 14 x.
+     - step and load_step at every corner and over 10 samples; sensor_delay and charge_delay block decks; hand check.
+     - @R13@
+   * - R14
+     - Mismatch left a sensor at its trip at rest (4:3 skew, 3.1 sigma at 27 C).
+     - serious
+     - Equal pairs with an I·R dead zone; larger comparison mirrors; offset sigma 3.25 and 3.15 mV with the amplifier (doc/mismatch.md).
+     - rest bench, 30 samples at ss_cold, ss_hot and ff_hot; phase margin at 0.1 mA over the same samples.
+     - @R14@
+   * - R15
+     - The firing count read drive lines against a fixed 0.7 V and was blind at ss_cold.
+     - serious
+     - benches/firings.py counts each rise of 0.1 V above the line's own level before the edge.
+     - tests/test_firings.py on a known two-edge waveform; load_step at every corner.
+     - @R15@
+   * - R16
+     - Tian's current injection had its sign flipped.
+     - moderate
+     - t_i = -i/(1 + i) in benches/tian.inc.
+     - tests/test_tian.py on a two-pole loop of known margin (62.8 deg), within 1 degree.
+     - The test reads 62.81 deg; the old sign read 69.4 deg, so the first circuit's margins were about 7 deg high.
+   * - R17
+     - loop_ac and psrr held the level shifters' outputs with ideal sources.
+     - moderate
+     - Both decks drive the macro's shifters through kit buffers with .nodeset and print en_h_v.
+     - loop_ac and psrr at every corner.
+     - en_h_v reads VIN at every corner.
+   * - R18
+     - The load-off peak can pass the 1.98 V rating.
+     - moderate
+     - load_step prints peak_off_v, a stretch row of the project's own.
+     - load_off_peak_vout.
+     - @R18@
+   * - R19
+     - Supply rejection is low by structure.
+     - moderate
+     - Deferred until every binding row holds.
+     - psrr.
+     - @R19@
+   * - R20
+     - The IBIAS pin sits near 2.4 V at ss_cold.
+     - moderate
+     - Stated for the datasheet.
+     - dc prints ibias_pin_v at every corner.
+     - @R20@
+   * - R21
+     - A level-driven gate current of 1 mA removes the damping.
+     - serious
+     - Gate current from the slope stages; the level stages drive MP_SRC, MN_SK and the amplifier's tail, with a limited share onto drv_pd.
+     - damping table in the hand check; load_step partial steps and firings.
+     - @R21@
+   * - R22
+     - A capacitor onto the old drive lines had the wrong sign.
+     - serious
+     - Each slope stage has its own coupling of the right sign (PMOS copy for the discharge sensor, NMOS diode for the charge sensor).
+     - sensor_delay and charge_delay; quiescent.
+     - @R22@
+   * - R23
+     - A 1 mA level pull-down at wake takes VOUT past 1.98 V.
+     - serious
+     - The discharge slope stage is parked at VIN in power-down and arms after the wake; the level drive onto drv_pd is a small copy past the cancel's surplus.
+     - wake rows at every corner.
+     - @R23@
+   * - R24
+     - A current-imbalance dead zone shrinks at -40 C.
+     - serious
+     - 0.5 uA of IBIAS through 34 kohm of res_high_po on the reference side; vref carries no net current.
+     - discharge_trip and charge_trip at -40, 27 and 85 C; rest rows.
+     - @R24@
+   * - R25
+     - Benches that read device currents break on the extraction.
+     - serious
+     - rest reads MN_PD and MP_SRC as drops across pd_src and src_src, labelled in the layout; firings read the drive lines.
+     - load_step, step and rest on the extracted core at every corner.
+     - @R25@
+   * - R26
+     - The slope stage works only inside a window of gain and delay.
+     - serious
+     - C_d in effect 7.3 pF (discharge) and 18.9 pF (charge) with 3.6 and 4.3 ns of delay.
+     - load_step and step at every corner.
+     - @R26@

@@ -37,7 +37,7 @@ array set size {
     discharge_tail_switch   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_diode   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_copy    {pfet_g5v0d10v5  4     0.5  1}
-    discharge_level_drive   {pfet_g5v0d10v5  4     0.75 1}
+    discharge_level_drive   {pfet_g5v0d10v5  4     0.8  1}
     discharge_hold_bias     {pfet_g5v0d10v5  0.8   4    1}
     discharge_enable_p      {pfet_g5v0d10v5  1     0.5  1}
     discharge_park          {pfet_g5v0d10v5  2     0.5  1}
