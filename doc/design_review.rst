@@ -18,31 +18,31 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - MP_CH clamped at a replica of the 0.2 mA gate voltage (native follower), MN_SK on VOUT, sensor-raised amplifier tail, proportional sensors.
      - load_step, every corner, 2 us after each edge, firings counted per edge; recovery_off row.
-     - At most one firing per sensor per edge at tt. recovery_off 161 to 589 ns over the corners.
+     - Rerun with the slope-stage sensors: at most two firings of a sensor on one edge at every corner, counted from each drive line's own level; recovery_off 122 to 698 ns (load_step, extracted core).
    * - R2
      - A sensor with G above gm makes the two-node loop ring.
      - serious
      - Gate-path gain cut (MN_PD 8 x), most of the discharge sensor's current sent straight onto VOUT by MP_SRC.
      - load_step small steps across the dead zone from 0.1, 1 and 10 mA; damping table in the hand check.
-     - Damping 0.49, 0.51, 0.83 at 0.1, 1, 10 mA without sensor delay. No cycle at tt.
+     - Rerun: damping 0.36, 0.47, 0.66 (discharge) and overdamped, 0.63, 0.52 (charge) at 0.1, 1, 10 mA with the delay in the linear form, below 0.5 for the discharge sensor; no edge rings on at any corner (load_step, extracted core).
    * - R3
      - Phase margin at 0.1 mA of 42 to 50 degrees.
      - serious
      - Native long input pair (gm1 about 40 uS), C_c 8 pF.
      - loop_ac at 0.1, 1 and 10 mA, every corner.
-     - 61 to 98 degrees over the corners and loads, worst at ff_hot and 0.1 mA.
+     - 61.2 to 88.2 degrees over the corners and loads with the corrected Tian sign (R16), worst at ss_cold and 0.1 mA, amplifier extracted.
    * - R4
      - A wake from a charged output fired the charge sensor.
      - serious
      - Divider stays connected in power-down, drive lines held off while enb_h is high.
      - wake, second wake after 200 ns of EN low, every corner.
-     - 0.27 us at tt, 0.23 to 0.37 us over the corners.
+     - 0.47 to 1.76 us over the corners, both wakes, extracted core.
    * - R5
      - Wake too slow through the amplifier, overshoot through the sensor.
      - serious
      - Sensor-raised tail, bias start-up kick, source degeneration that bounds MN_PD and MP_SRC.
      - wake rows (time, and the project's own peak-VOUT row of 1.98 V).
-     - 0.21 to 0.56 us; peak VOUT 1.86 V at tt, 1.88 V at ff_hot.
+     - At most 1.76 us; peak VOUT 1.865 V at tt, 1.939 V at ff_hot, extracted core.
    * - R6
      - The paper's droop equations ignore the 200 pF at the load.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - moderate
      - 10 uA standby, output nodes clamped just below conduction at rest.
      - sensor_delay block deck; load_step at ff_hot and ss_cold.
-     - Not fixed: 11 ns to 0.1 mA of MN_PD and 7 ns to let go. This is the cause of the missed undershoot row.
+     - Not met: the slope stages take 3.6 ns (discharge) and 4.3 ns (charge) from the 20 mV crossing to 0.1 mA on the gate. This is the cause of the missed undershoot row.
    * - R8
      - Power-down pull-up could not be driven.
      - moderate
@@ -102,25 +102,25 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - MN_PD and MP_SRC bounded by source degeneration, bias kick so that the sensors act before VOUT drains; peak VOUT made a row.
      - wake_peak_vout row (project's own, 1.98 V), every corner.
-     - Peak 1.88 V at ff_hot (2.03 V before the fix).
+     - Peak 1.939 V at ff_hot, extracted core (2.03 V before the fix).
    * - R13
      - The sensors moved 0.58 pC onto the gate, too late (0.1 mA 8 ns after the 20 mV crossing); undershoot 334 to 387 mV.
      - serious
      - A slope stage in each sensor (C_f from VOUT into the copy's gate or a held diode) drives MN_PD or MP_CH; MN_PD at 14 x.
      - step and load_step at every corner and over 10 samples; sensor_delay and charge_delay block decks; hand check.
-     - @R13@
+     - Not met for undershoot: 230 to 313 mV (extracted, pending), because the discharge stage reaches 0.1 mA 3.6 ns after the crossing (peak 0.70 mA). Overshoot 172 to 221 mV, met.
    * - R14
      - Mismatch left a sensor at its trip at rest (4:3 skew, 3.1 sigma at 27 C).
      - serious
      - Equal pairs with an I·R dead zone; larger comparison mirrors; offset sigma 3.25 and 3.15 mV with the amplifier (doc/mismatch.md).
      - rest bench, 30 samples at ss_cold, ss_hot and ff_hot; phase margin at 0.1 mA over the same samples.
-     - @R14@
+     - Ripple at most 1.16 mV, MN_PD at most 0.77 uA and MP_SRC at most 0.86 uA at rest over 90 samples; phase margin at 0.1 mA at least 59.8 deg. Two samples at ff_hot draw 66 to 68.5 uA (pending).
    * - R15
      - The firing count read drive lines against a fixed 0.7 V and was blind at ss_cold.
      - serious
      - benches/firings.py counts each rise of 0.1 V above the line's own level before the edge.
      - tests/test_firings.py on a known two-edge waveform; load_step at every corner.
-     - @R15@
+     - The test counts the known pulses. load_step at every corner counts at most two firings of a sensor on one edge and none ringing on (R1, R2 rerun).
    * - R16
      - Tian's current injection had its sign flipped.
      - moderate
@@ -138,52 +138,52 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - moderate
      - load_step prints peak_off_v, a stretch row of the project's own.
      - load_off_peak_vout.
-     - @R18@
+     - 1.97 to 2.03 V, missed at tt, ss_hot and ff_hot; a stretch row, printed.
    * - R19
      - Supply rejection is low by structure.
      - moderate
      - Deferred until every binding row holds.
      - psrr.
-     - @R19@
+     - 1.3 dB at tt, missed; stretch row.
    * - R20
      - The IBIAS pin sits near 2.4 V at ss_cold.
      - moderate
      - Stated for the datasheet.
      - dc prints ibias_pin_v at every corner.
-     - @R20@
+     - 1.91 V (ff_hot) to 2.33 V (ss_cold).
    * - R21
      - A level-driven gate current of 1 mA removes the damping.
      - serious
      - Gate current from the slope stages; the level stages drive MP_SRC, MN_SK and the amplifier's tail, with a limited share onto drv_pd.
      - damping table in the hand check; load_step partial steps and firings.
-     - @R21@
+     - Damping 0.36, 0.47, 0.66 (discharge, with its level drive counted from the dead zone) and overdamped, 0.63, 0.52 (charge) at 0.1, 1, 10 mA with the delay; at most two firings an edge, none ringing on.
    * - R22
      - A capacitor onto the old drive lines had the wrong sign.
      - serious
      - Each slope stage has its own coupling of the right sign (PMOS copy for the discharge sensor, NMOS diode for the charge sensor).
      - sensor_delay and charge_delay; quiescent.
-     - @R22@
+     - Both stages turn the gate device on from the first tens of mV; quiescent 57.0 uA at tt, met.
    * - R23
      - A 1 mA level pull-down at wake takes VOUT past 1.98 V.
      - serious
      - The discharge slope stage is parked at VIN in power-down and arms after the wake; the level drive onto drv_pd is a small copy past the cancel's surplus.
      - wake rows at every corner.
-     - @R23@
+     - Peak VOUT at wake 1.939 V worst (ff_hot), wake 1.76 us worst (ss_cold).
    * - R24
      - A current-imbalance dead zone shrinks at -40 C.
      - serious
      - 0.5 uA of IBIAS through 34 kohm of res_high_po on the reference side; vref carries no net current.
      - discharge_trip and charge_trip at -40, 27 and 85 C; rest rows.
-     - @R24@
+     - Trip 14.2, 15.2, 15.8 mV (discharge) and 20.2, 19.4, 18.9 mV (charge) at fb at -40, 27, 85 C, tt (doc/mismatch.md).
    * - R25
      - Benches that read device currents break on the extraction.
      - serious
      - rest reads MN_PD and MP_SRC as drops across pd_src and src_src, labelled in the layout; firings read the drive lines.
      - load_step, step and rest on the extracted core at every corner.
-     - @R25@
+     - All three run on the extracted core at every corner in the whole run that the README names.
    * - R26
      - The slope stage works only inside a window of gain and delay.
      - serious
      - C_d in effect 7.3 pF (discharge) and 18.9 pF (charge) with 3.6 and 4.3 ns of delay.
      - load_step and step at every corner.
-     - @R26@
+     - Undershoot 230 to 313 mV (pending), overshoot 172 to 221 mV (met), no edge rings on.

@@ -94,7 +94,7 @@ def step(corner, load_from, load_to, c_d, lag, gain_gate, gain_out, dead_zone, g
 # excursion, and the lag is the delay from the 20 mV crossing to 0.1 mA on the gate,
 # both from the sensor_delay and charge_delay block decks and the step bench (schematic).
 PLAN = {"c_d": 15e-12, "lag": 1e-9, "gain_gate": 60e-6, "gain_out": 4.5e-3}
-DISCHARGE = {"c_d": 7.3e-12, "lag": 3.6e-9, "gain_gate": 0.58e-3, "gain_out": 3.9e-3}
+DISCHARGE = {"c_d": 7.3e-12, "lag": 3.6e-9, "gain_gate": 1.30e-3, "gain_out": 3.9e-3}
 CHARGE = {"c_d": 18.9e-12, "lag": 4.3e-9, "gain_gate": 0.1e-6, "gain_out": 2.1e-3}
 DEAD_ZONE = 0.025
 

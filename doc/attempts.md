@@ -97,4 +97,21 @@ Attempt 34 and the rest bench at ff_hot over 30 samples showed that a cancel bel
 
 The four drawn cells cost 11 to 20 mV on the step bench. The drive lines carry most of it: about 0.37 mV for each fF on drv_pd and most of the charge sensor's cost on drv_ch (diagnostic runs on copies of signoff's decks with extracted capacitors removed, not kept). Rows placed in signal order, full-width fingers in the pairs, slope stages and mirrors, and the drive-line devices at the column end of their rows brought the discharge sensor's cost from 29 to 14 mV at tt and the charge sensor's from 22 to 13 mV, on the sizes of attempt 30 and 22.
 
-With the circuit of attempt 36 and all four cells extracted, the step bench reads 264 / 302 / 298 / 226 mV of undershoot and 188 / 205 / 208 / 162 mV of overshoot at tt / ss_hot / ff_hot / ss_cold (`signoff sim signoff/ldo.toml step --corner CORNER`). The overshoot row is met at every corner. The undershoot row is met at ss_cold only and stays in signoff/pending with these figures. The discharge slope stage reaches 0.1 mA of gate current 3.6 to 4.7 ns after the 20 mV crossing where the plan asks for about 1 mA within 2 ns, and the hand check shows that the undershoot follows that delay. A faster stage needs more rest current than the quiescent budget leaves: to reach 1 mA within 2 ns of the crossing the copy would have to rest near 20 uA, about 34 uA with its cancel, against the 2 uA that the budget has left (doc/hand_check.md).
+With the circuit of attempt 36 and all four cells extracted, the step bench reads 264 / 302 / 298 / 226 mV of undershoot and 188 / 205 / 208 / 162 mV of overshoot at tt / ss_hot / ff_hot / ss_cold (`signoff sim signoff/ldo.toml step --corner CORNER`). The overshoot row is met at every corner. The undershoot row is met at ss_cold only and stays in signoff/pending with these figures. The discharge slope stage reaches 0.1 mA of gate current 3.6 to 4.7 ns after the 20 mV crossing where the plan asks for about 1 mA within 2 ns, and the hand check shows that the undershoot follows that delay. A faster stage needs more rest current than the quiescent budget leaves: to reach 1 mA within 2 ns of the crossing the copy would have to rest near 20 uA, some 40 uA more than now with its cancel, against the 3 uA that the budget has left (doc/hand_check.md).
+
+### Binding rows after both sensors
+
+The first whole run of the four extracted cells with attempt 36 (`signoff run signoff/ldo.toml`, work tree) missed three rows that the first circuit met: quiescent (60.4 uA at tt), trim (2.78% at ss_cold, reference +3%) and wake (2.64 us at ss_cold). These attempts brought them back. Runs are `signoff sim signoff/ldo.toml BENCH --schematic` in scratch copies of the tree, wake at ss_cold and ff_hot, load_step at ff_hot and quiescent at tt.
+
+| # | Change from attempt 36 | Wake ss_cold | Wake peak ff_hot | Quiescent tt | Firings, ff_hot | Notes |
+|---|---|---|---|---|---|---|
+| 37 | amplifier back to its first pair (16/4) at 8 uA, discharge copy 2 x | 3.14 us | | 57.5 uA | | trim at ss_cold met again (-0.87%) |
+| 38 | 37 with a quarter-size copy of the adaptive tail sourcing into drv_pd (level drive) | 2.40 us | | 58.0 uA | 5 | rings on the 0.1 to 1 mA steps |
+| 39 | copy 3 x, no level drive, discharge level tail 10 uA | 2.22 us | | 63.7 uA | 2 | |
+| 40 | charge slope C_f 0.9 pF, or its rest source back to 6 units | 2.44, 2.22 us | | 59.4, 61.2 uA | 2, 1 | the charge slope stage holds MP_CH on through a slow wake ramp, and the clamp keeps the pass near 1 mA |
+| 41 | 6-unit rest source and a level drive 2/0.5 | 1.74 us | | 61.2 uA | 2 | wake met |
+| 42 | 41 with the clamp reference at one unit and the amplifier tail at 6 uA | 1.93 us | | 57.1 uA | 3 | a 5-unit rest source with the level drive rang (25 firings) |
+| 43 | 42 with the discharge slope diode at 1.5 uA and its cancel scaled | 1.67 us | 1.978 V | 54.0 uA | 4 | peak too near 1.98 V |
+| 44 | level drive 1.5/0.5, and the clamp diode's bias halved so the replica finger still carries about 1 uA | 1.64 to 1.90 us | 1.918 to 1.948 V | 54.0 uA | 3 | taken |
+| 45 | level drive drawn as 4/L, L = 1.14, 0.9, 0.75 | 2.34, 2.21, 1.78 us | 1.860 to 1.877 V | 54.0 uA | 2 | 4/0.75 taken for the drawing |
+| 46 | extracted core, level drive 4/0.75, 4/0.8, 4/0.85 | 1.66, 1.76, 1.86 us | 1.984, 1.939, 1.903 V | | | 4/0.75 missed the project's peak row by 3.6 mV on the re-enable from a charged output; 4/0.8 taken |

@@ -22,10 +22,12 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 - **Diode-input slope stage too slow.** A few uA of diode current behind a pF of C_f gives a time constant of 40 to 100 ns, so the stage followed the output's level, not its slope, and set off a limit cycle (22 to 27 firings an edge). Fix: the discharge sensor couples VOUT straight onto the copy's gate through C_f, with the gate's DC fed through R_f from a diode held by C_hold, and the charge sensor couples it onto a diode node that a 2 uA source holds.
 - **Copy current high at its drain voltage.** A 5 V PMOS copy at L = 0.5 carried 1.9 times its diode's current with 2.5 V more on its drain, and an NMOS mirror at L = 0.5 gave 7 uA for 4 uA, which turned MP_CH on at rest. Fix: L = 1 in both slope stages, and rest cancels sized for the worst corner (1.7 x in the discharge sensor, a 2 uA margin in the charge sensor).
 - **Re-enable peak.** Armed at once, the discharge slope stage took the gate down from VIN on the droop that follows EN, and VOUT peaked at 2.06 V at ff_hot. Fix: the slope stage's bias node is parked at VIN in power-down and arms about 1.5 us after EN.
-- **Slow settling at 0.1 mA after a wake.** While the slope stage arms, MP_SRC carries the light load at the discharge sensor's trip and the amplifier sees only the dead zone, so the gate came down at about 0.3 V/us and VOUT sat 20 to 45 mV low until 5 to 6 us after EN. A share of the level current through the slope diode, a wider amplifier pair (32/2) for more slew under boost, and the step bench's edge moved to 6 us after EN cover it. The wake row (1 mA, 2%) is met, and the light-load settling stays a note in signoff/pending.
+- **Slow settling at 0.1 mA after a wake.** While the slope stage arms, MP_SRC carries the light load at the discharge sensor's trip and the amplifier sees only the dead zone, so the gate came down at about 0.3 V/us and VOUT sat 20 to 45 mV low until 5 to 6 us after EN. The level drive below and the step bench's edge 6 us after EN cover it, and the light-load settling stays a note in signoff/pending.
+- **Wake at ss_cold over 2 us.** With both new sensors the wake from 0 V took 2.6 to 3.1 us at ss_cold. The charge slope stage held MP_CH on through the slow ramp, the clamp kept the pass near 1 mA against the 1 mA load, and nothing but the amplifier pulled the gate down. Fix: a small copy of the discharge sensor's adaptive tail sources into drv_pd, so a level stage near its limit drives MN_PD past the rest cancel (1.76 us worst, extracted). Its size is set between the wake at ss_cold and the peak on re-enable at ff_hot (1.984 V at 4/0.75, 1.939 V at 4/0.8).
+- **Trim off at ss_cold after the amplifier was changed.** With a 32/2 pair at 6 uA, tried for more slew under boost, trim with the reference 3% high ended at 2.78% at ss_cold, and the phase margin at 0.1 mA rose by about 9 degrees, a sign of a slower loop. Fix: the first pair (16/4), now at 6 uA, -0.94% worst.
 - **Sensors setting each other off.** A slope stage that took the gate too far made the output overshoot, the other sensor fired, and the first fired again (up to 7 firings an edge). Fix: MN_PD at 14 x its master and the 1.7 x rest cancel, one firing each edge at every corner.
 - **drv_ch resting at VIN.** A few uA of slope current needed over 20 ns to swing MP_CH. Fix: a follower holds drv_ch just below conduction, its gate set by a replica 120 times as wide as MP_CH's master.
-- **Quiescent current over budget.** Both slope stages together drew 67 uA at tt against 60 uA. Fix: the level tails of both sensors and the amplifier's tail cut to 6 uA, and the charge sensor's rest source to 5 units with its mirror at 3 x (58.7 uA worst of 5 samples).
+- **Quiescent current over budget.** Both slope stages together drew 67 uA at tt against 60 uA. Fix: the discharge sensor's level tail and the amplifier's tail cut to 6 uA, the discharge slope diode to 1.5 uA with its copy and cancel in proportion, and the clamp reference's replica bias to one unit with its diode bias halved (57.0 uA worst of 5 samples, extracted).
 - **Rest cancel too small.** At 1.45 to 1.55 x, one sample of 30 at ff_hot had MN_PD conducting at rest, which fired the charge sensor, and the pair cycled with 270 uA of input current. Fix: the cancel stays at 1.7 x.
 - **Trip point low at ff_hot.** The discharge sensor's level node rested so near conduction at ff_hot that it tripped 5.8 mV below vref against a 14 mV I·R drop. Fix, in part: the rest follower cut from W/L = 4/1 to 1/4, so the node rests deeper (trip 11.5 mV). Two of 30 samples at ff_hot still conduct at rest (doc/mismatch.md).
 - **Quarter-unit bias by length.** A copy of the nbias unit at L = 8 gave 0.37 uA instead of 0.5 uA, a 12.7 mV dead zone. Fix: L = 6 in the charge sensor's copy.

@@ -38,11 +38,11 @@ C_d in effect is the gate charge moved by the output's extreme divided by the ou
 | Quantity | Discharge sensor | Charge sensor | Plan |
 |---|---|---|---|
 | C_f | 1.8 pF onto the copy's gate | 1.4 pF onto the diode | |
-| Rest current of the slope stage | 2 uA diode, 6 uA copy, 10.2 uA cancel | 2 uA diode, about 8 uA source | 2 to 4 uA |
+| Rest current of the slope stage | 1.5 uA diode, 4.5 uA copy, 7.6 uA cancel | 2 uA diode, about 10 uA source | 2 to 4 uA |
 | C_d in effect | 7.3 pF | 18.9 pF | 15 pF |
 | Delay, crossing to 0.1 mA | 3.6 ns (4.7 ns ss_hot) | 4.3 ns (5.1 ns ss_hot) | 1 ns |
 | Peak gate current, full step | 0.70 mA | 0.59 mA | about 1 mA |
-| G onto the gate | 0.58 mS, through the slope diode behind C_hold | 0.16 uS | 60 uS at most |
+| G onto the gate | 1.30 mS between 20 and 60 mV at fb, through the level drive past the cancel's surplus, at most 0.26 mA | 0.16 uS | 60 uS at most, 0.3 mA |
 | G_o onto VOUT | 3.9 mS | 2.1 mS | |
 | Adaptive tail, largest loop gain | 0.64 (0.54 ss_hot) | 0.77 (0.69 ss_hot) | below 1 |
 
@@ -54,21 +54,21 @@ Both slope stages work on large signals rather than as current mirrors. The disc
 |---|---|---|---|---|
 | amplifier only | 401 mV | 256 mV | 460 mV | 292 mV |
 | plan, 15 pF in 1 ns | 163 mV | 102 mV | 184 mV | 114 mV |
-| as built | 249 mV | 116 mV | 277 mV | 129 mV |
+| as built | 239 mV | 116 mV | 265 mV | 129 mV |
 
-The plan's row reproduces the design review's ideal injections (R26: 165 / 129 mV at tt and 193 / 148 mV at ss_hot) within 27 mV. The simulated schematic gives 246 / 168 mV at tt and 283 / 186 mV at ss_hot (step bench, attempt 36 in doc/attempts.md), and the extracted core 264 / 188 and 302 / 205 mV. The undershoot matches the hand figure within 6 mV. The hand overshoot is 50 mV low, because the charge stage acts only once its copy passes its rest source (about 15 mV at VOUT), which a first-order lag does not hold.
+The plan's row reproduces the design review's ideal injections (R26: 165 / 129 mV at tt and 193 / 148 mV at ss_hot) within 27 mV. The whole run that the README names gives 272 / 199 mV at tt and 313 / 215 mV at ss_hot on the extracted core (load_step), about 20 mV of it from the drawn cells (doc/attempts.md). The hand undershoot is 33 to 48 mV below it, because the hand stage has no threshold and the level drive in it acts from the dead zone on. The hand overshoot is 50 mV low, because the charge stage acts only once its copy passes its rest source (about 15 mV at VOUT), which a first-order lag does not hold.
 
-The undershoot follows the delay. At 3.6 ns the discharge sensor's charge comes in after most of the droop, and the integration needs the plan's 1 ns to reach 200 mV. The copy's current at the 20 mV crossing plus about 25 mV more (2 ns later) is its rest current times e^(45/36), so 1 mA on the gate (71 uA in the copy at 14 x) needs about 20 uA of rest in the copy, 34 uA with its cancel. The regulator has 58.7 uA of its 60 uA budget in use at tt, which is why the undershoot row stays pending.
+The undershoot follows the delay. At 3.6 ns the discharge sensor's charge comes in after most of the droop, and the integration needs the plan's 1 ns to reach 200 mV. The copy's current at the 20 mV crossing plus about 25 mV more (2 ns later) is its rest current times e^(45/36), so 1 mA on the gate (71 uA in the copy at 14 x) needs about 20 uA of rest in the copy, some 40 uA more than now with its cancel. The regulator draws up to 57.0 uA of its 60 uA budget at tt, which is why the undershoot row stays pending.
 
 ## Sensor loop damping
 
 | Load | gm | Discharge sensor | Charge sensor | Plan |
 |---|---|---|---|---|
-| 0.1 mA | 1.89 mS | 0.67 | overdamped | overdamped |
-| 1 mA | 15.10 mS | 0.97 | 0.63 | overdamped |
-| 10 mA | 62.40 mS | 0.70 | 0.52 | 0.70 |
+| 0.1 mA | 1.89 mS | 0.36 | overdamped | overdamped |
+| 1 mA | 15.10 mS | 0.47 | 0.63 | overdamped |
+| 10 mA | 62.40 mS | 0.66 | 0.52 | 0.70 |
 
-Every case holds the 0.5 that the plan asks for with the delay included. The linear form is optimistic for a stage with a threshold. Some attempts that it called damped fired two to seven times an edge in load_step, where the two sensors set each other off. The firing count of the load_step bench is therefore the test, and it reads at most one firing of each sensor per edge at every corner in the whole run that the README names.
+The discharge sensor misses the plan's 0.5 at 0.1 and 1 mA, because its level drive onto drv_pd (added for the wake) counts here as 1.3 mS from the dead zone on. In the circuit that drive starts only once the level stage has passed the rest cancel's surplus, near its limit, so the linear form is pessimistic for it and optimistic for the slope stages' thresholds. Some attempts that it called damped fired two to seven times an edge in load_step, where the two sensors set each other off. The firing count of the load_step bench is therefore the test, and it reads at most one firing of each sensor per edge at every corner in the whole run that the README names.
 
 ## Recovery
 
