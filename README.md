@@ -23,7 +23,7 @@ Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` in the work tree (verdict SIGNOFF OPEN, report in build/signoff/ldo/), with the four drawn cells extracted and the other cells from their schematics. "extracted" below means that run. The clean-clone CI run of the same tree is timed in doc/run_times.md. No figure comes from the model yet.
+Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` in the work tree (verdict SIGNOFF OPEN, report in build/signoff/ldo/), with the four drawn cells extracted and the other cells from their schematics. "extracted" below means that run. The clean-clone `.ci/run` of the same sources gave the same figures and is timed in doc/run_times.md. No figure comes from the model yet.
 
 | Figure | Limit | Worst value | Corner | From | Status |
 |---|---|---|---|---|---|
