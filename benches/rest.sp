@@ -5,22 +5,16 @@
 .include ../circuits/ldo_top.spice
 VLOAD iload_set 0 100u
 
-* SOURCE RESISTOR REPLICAS
-* Copies of MN_PD's and MP_SRC's source resistors, each fed 1 mA, give their
-* value at the corner, so the drops across the cell's own turn into currents.
-IRPD 0 rpd_probe 1m
-XRPD_COPY rpd_probe 0 sky130_fd_pr__res_generic_po w=4 l=4
-IRSRC 0 rsrc_probe 1m
-XRSRC_COPY rsrc_probe 0 sky130_fd_pr__res_generic_po w=2 l=4
+.include source_resistors.inc
 
 .control
-save v(vload) i(vins) v(vin) v(rpd_probe) v(rsrc_probe)
+save v(vload) i(vins) v(vin) v(pd_copy) v(src_copy)
 + v(xdut.xcore.xcomp.pd_src) v(xdut.xcore.xcomp.src_src)
 tran 10n 12u 0 20n
 
 * OUTPUT DEVICES
-let ipd = v(xdut.xcore.xcomp.pd_src)/(v(rpd_probe)/1m)
-let isrc = (v(vin) - v(xdut.xcore.xcomp.src_src))/(v(rsrc_probe)/1m)
+let ipd = v(xdut.xcore.xcomp.pd_src)/(v(pd_copy)/1m)
+let isrc = (v(vin) - v(xdut.xcore.xcomp.src_src))/(v(src_copy)/1m)
 meas tran ipd_avg avg ipd from=8u to=12u
 meas tran isrc_avg avg isrc from=8u to=12u
 let pd_rest_ua = ipd_avg*1e6

@@ -16,9 +16,7 @@ VCH drv_ch 0 {vdd}
 VSK drv_sk 0 0
 XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 
-* RESISTOR REPLICA
-XRSRC_COPY src_copy 0 sky130_fd_pr__res_generic_po w=2 l=4
-ISRC_COPY 0 src_copy 1m
+.include ../source_resistors.inc
 
 .control
 dc VFB 1.2 1.14 -0.0002

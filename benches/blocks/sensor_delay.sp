@@ -19,12 +19,7 @@ VCH drv_ch 0 {vdd}
 VSK drv_sk 0 0
 XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 
-* RESISTOR REPLICAS
-* Copies of the source resistors of MN_PD and MP_SRC at 1 mA give their values at the corner.
-XRPD_COPY pd_copy 0 sky130_fd_pr__res_generic_po w=4 l=4
-IPD_COPY 0 pd_copy 1m
-XRSRC_COPY src_copy 0 sky130_fd_pr__res_generic_po w=2 l=4
-ISRC_COPY 0 src_copy 1m
+.include ../source_resistors.inc
 
 .control
 save v(vout) v(fb) v(drv_pd) v(xcomp.pd_src) v(xcomp.src_src) v(vin) v(pd_copy) v(src_copy)
