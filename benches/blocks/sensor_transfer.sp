@@ -47,10 +47,10 @@ meas dc isrc_max max isrc
 
 * ADAPTIVE TAIL LOOP GAIN
 * The boost output is 0.8 of the level current and the adaptive tail returns 0.75 of it
-* on top of the 10 uA standby tail. With a share 2f-1 of a tail increment reaching the
+* on top of the 6 uA standby tail. With a share 2f-1 of a tail increment reaching the
 * level node, the loop gain is 0.75 I_level / I_tail, largest at full drive.
 let level = -i(vboost)/0.8
-let tail = 10u + 0.75*level
+let tail = 6u + 0.75*level
 let loop = 0.75*level/tail
 meas dc loop_gain_max max loop
 .endc

@@ -44,7 +44,7 @@ C_d in effect is the gate charge moved by the output's extreme divided by the ou
 | Peak gate current, full step | 0.70 mA | 0.59 mA | about 1 mA |
 | G onto the gate | 1.30 mS between 20 and 60 mV at fb, through the level drive past the cancel's surplus, at most 0.26 mA | 0.16 uS | 60 uS at most, 0.3 mA |
 | G_o onto VOUT | 3.9 mS | 2.1 mS | |
-| Adaptive tail, largest loop gain | 0.64 (0.54 ss_hot) | 0.77 (0.69 ss_hot) | below 1 |
+| Adaptive tail, largest loop gain | 0.75 (0.66 ss_hot) | 0.77 (0.69 ss_hot) | below 1 |
 
 Both slope stages work on large signals rather than as current mirrors. The discharge sensor couples VOUT onto the gate of a PMOS copy through C_f, and the charge sensor couples it onto an NMOS diode that a 2 uA source holds, so the copy's current grows e-fold for about 36 mV (discharge) or 60 mV (charge) of output move. A diode-input stage of 1 ns would need gm·τ = C_f at a few uA, which no MIM of useful size allows.
 
