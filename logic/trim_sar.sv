@@ -11,37 +11,48 @@ module trim_sar (
     output logic       done
 );
 
+    // SETTLING
+    // Each bit is held for 16 edges, so the comparator decides 3.75 us after
+    // the code moves. The transistors settle a code step to 0.1 mV in 1.75 us,
+    // but the regulator model falls more slowly after a bit is cleared, and
+    // with 8 edges its Verilator bench ended 8 trims one code low.
+    localparam int EDGES_PER_BIT = 16;
+    localparam int PHASE_BITS = $clog2(EDGES_PER_BIT);
+    localparam logic [PHASE_BITS-1:0] LAST_PHASE = PHASE_BITS'(EDGES_PER_BIT - 1);
+
     // STATE
-    logic [4:0] sar;
-    logic [4:0] bit_mask;   // one-hot bit under test, zero when idle
-    logic [1:0] phase;
-    logic       trimming;   // selects the SAR register over stored_code
+    logic [4:0]            sar;
+    logic [4:0]            bit_mask;   // one-hot bit under test, zero when idle
+    logic [PHASE_BITS-1:0] phase;
+    logic                  trimming;   // selects the SAR register over stored_code
 
     // SEARCH
-    // A bit is set at phase 0 and the comparator fires on the next three
-    // edges. The decision taken 750 ns after the code moved is sampled
-    // together with the fourth edge, before the comparator's next result
-    // can reach cmp.
+    // A bit is set at phase 0 and the comparator fires on every edge after
+    // it. The decision taken on the edge that moves phase to LAST_PHASE,
+    // 3.75 us after the code moved, is sampled together with the next edge,
+    // before the comparator's next result can reach cmp.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sar      <= 5'b10000;
             bit_mask <= 5'b00000;
-            phase    <= 2'd0;
+            phase    <= '0;
             trimming <= 1'b0;
             done     <= 1'b0;
         end else if (bit_mask == 5'b00000) begin
             if (start && !done) begin
                 sar      <= 5'b10000;
                 bit_mask <= 5'b10000;
-                phase    <= 2'd0;
+                phase    <= '0;
                 trimming <= 1'b1;
             end
         end else begin
-            phase <= phase + 2'd1;
-            if (phase == 2'd3) begin
+            if (phase == LAST_PHASE) begin
+                phase    <= '0;
                 sar      <= (cmp ? (sar & ~bit_mask) : sar) | (bit_mask >> 1);
                 bit_mask <= bit_mask >> 1;
                 done     <= bit_mask[0];
+            end else begin
+                phase <= phase + 1'b1;
             end
         end
     end

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 from pathlib import Path
 
@@ -143,6 +144,19 @@ def test_trim_starts_untrimmed_and_judge_feeds_the_code():
     assert first == {"4": "{vddl}", "3": "0", "2": "0", "1": "{vddl}", "0": "0"}
     assert last == {"4": "{vddl}", "3": "0", "2": "0", "1": "0", "0": "0"}
     assert "vclk clk_force 0 0" in judge_deck and "pulse(" in trim_deck
+
+
+def test_trim_read_follows_done():
+    # done rises on the edge that decides the LSB, five bits after the edge that sees start
+    edges = int(re.search(r"localparam int EDGES_PER_BIT = (\d+);",
+                          (ROOT / "logic" / "trim_sar.sv").read_text()).group(1))
+    seen = trim.CLOCK_DELAY + math.ceil((trim.T_START - trim.CLOCK_DELAY) / trim.CLOCK_PERIOD) * trim.CLOCK_PERIOD
+    done = seen + trim.CODE_BITS * edges * trim.CLOCK_PERIOD
+    assert done < trim.TRIM_READ < min(done + trim.CLOCK_PERIOD / 2, trim.TRIM_STOP)
+    trim_deck, _, _ = decks()
+    read = float(re.search(r"tb_done find v\(done\) at=(\S+)", trim_deck).group(1))
+    stop = float(re.search(r"^tran 1n (\S+)", trim_deck, re.MULTILINE).group(1))
+    assert read == pytest.approx(trim.TRIM_READ) and stop == pytest.approx(trim.TRIM_STOP)
 
 
 def test_judge_windows_close_each_load():
