@@ -5,8 +5,10 @@ JOBS ?= $(shell nproc)
 CORNERS := tt ss_cold ss_hot ff_hot
 
 include logic/Makefile.inc
+include logic/flow/Makefile.inc
+include model/Makefile.inc
 
-.PHONY: all logic test unit signoff lock blocks crossings layout layout-png clean
+.PHONY: all logic test unit signoff lock blocks crossings layout layout-png plots datasheet-table clean
 
 # TYPICAL RUN
 all: logic
@@ -57,6 +59,17 @@ crossings:
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim benches/blocks/crossings.toml $$0 --corner $$1 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@grep -h -E '^(row|[a-z_]+ [a-z0-9_]+:)' build/crossings/*.log > build/crossings/summary.txt
 	@cat build/crossings/summary.txt
+
+# DATASHEET, OUTSIDE CI
+# plots runs its own decks through signoff sim into build/plots; datasheet-table
+# takes the results table of the datasheet and the README from the last whole
+# run of the main configuration.
+plots: layout
+	$(PYTHON) doc/plots.py
+
+datasheet-table:
+	$(PYTHON) doc/results_table.py build/signoff/ldo/report.json --write doc/datasheet.md
+	$(PYTHON) doc/results_table.py build/signoff/ldo/report.json --write README.md
 
 clean:
 	rm -rf build
