@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before transistors were drawn, by reading and hand calculation only, and the first circuit and the revised plan once more (R13 to R26). The table keeps every finding with its failing case, the fix that went into the circuit, the test or run that covers it and what that run shows now. Figures are from the schematic, at tt unless a corner is named, from the runs that doc/attempts.md and the README name.
+The plan was reviewed twice before transistors were drawn, by reading and hand calculation only, and the first circuit and the revised plan once more (R13 to R26). The table keeps every finding with its failing case, the fix that went into the circuit, the test or run that covers it and what that run shows now. Figures are at tt unless a corner is named, from the runs that doc/attempts.md and the README name. A row says where its figure comes from the extracted core or the model, and the rest are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - The paper's droop equations ignore the 200 pF at the load.
      - serious
      - Hand check on two-node charge equations.
-     - doc/hand_check.md beside load_step; the model bench when the model exists.
-     - Hand check done. The model is not built yet (pending).
+     - doc/hand_check.md beside load_step; the model bench, whose model (model/ldo_model.sv) works the same two-node balance with the 0.5 ohm wire to C_L; tests/test_model_sv.py checks that halving C_L raises the model's undershoot.
+     - The model reads 264.2 mV at tt against 274.5 mV from the transistors, 10.4 mV apart (limit 25 mV, met), and 231.0 to 312.6 mV over the corners (model bench in the whole run on commit 3d2bb8c).
    * - R7
      - Sensors too slow for their standby current.
      - moderate
@@ -84,13 +84,13 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - moderate
      - Trim clock 4 MHz, comparator offset by bisection (12 decisions).
      - Whole signoff run timed, each bench's longest run logged in the README.
-     - Whole run 11 min on 7 cores (75 core-minutes); times in the README.
+     - The whole main run took 27 min on 8 cores in the work tree (172 core-minutes) on commit 3d2bb8c, with the longer trim of M2; the clean-clone CI is timed in doc/run_times.md.
    * - S1
      - The production code lives only in trim_sar's flip-flops, so the first power cycle returns the part to code 16.
      - serious
      - trim_sar has a stored-code input (fuse bank) that its outputs follow from reset until a trim starts, with no clock.
      - trim bench: trims, removes power, restores it with CLK low and judges the output at the stored code.
-     - Trimmed error -0.90 to +0.10% at every corner, both reference offsets, 5 samples.
+     - Trimmed error -0.88 to +0.18% at every corner, both reference offsets, 5 samples (whole run on commit 3d2bb8c).
    * - S2
      - The discharge sensor cannot meet both its damping rule and the undershoot drive through the gate alone, and partial steps were never run.
      - serious
@@ -187,3 +187,21 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - C_d in effect 7.3 pF (discharge) and 18.9 pF (charge) with 3.6 and 4.3 ns of delay.
      - load_step and step at every corner.
      - Undershoot 230 to 313 mV (pending), overshoot 172 to 221 mV (met), no edge rings on.
+   * - M1
+     - No cell holds the routing between cells, and the per-leaf configurations run the other drawn cells from schematics without their wire loads.
+     - moderate
+     - ldo_top keeps estimated wire loads on fb, the gate, the drive lines, boost and the sensors' vout branches.
+     - Every bench of the main configuration and of the per-leaf configurations.
+     - The per-leaf configurations read their rows up to 12.4 mV (undershoot), 10.6 mV (overshoot) and 0.5 deg better than the main one with all four cells extracted (313.0 against 300.5 mV, 220.6 against 210.0 mV, 61.2 against 61.8 deg; whole runs on commit 3d2bb8c), so the README and the datasheet quote the main one.
+   * - M2
+     - The trim wait of 750 ns is about four loop time constants, not six.
+     - moderate
+     - trim_sar holds each bit for 16 CLK edges and decides 3.75 us after the code moves; done rises after 80 edges.
+     - trim_rtl: the Verilator bench against the model checks that every trim ends on the code nearest the target; trim bench on the transistors.
+     - With 750 ns the bench failed 35 of 1335 checks, each a final code one off, and with 8 edges 8 checks, because the model falls more slowly than the transistors after a bit is cleared. With 16 edges it fails none (trim_rtl in the whole run that the README names), and the transistor trim rows hold.
+   * - M3
+     - A fault planted in a drawn cell's schematic no longer reaches the models configuration.
+     - moderate
+     - The model-moving fault is in ldo_bias, which stays schematic: the reference diode drawn two units wide (tests/faults/bias_diode_doubled.patch).
+     - faults check of the main configuration, row model_agreement.
+     - With the fault the model bench reads 287.7 mV from the model and 414.7 mV from the transistors at tt, 126.9 mV apart, and the row fails (`signoff sim signoff/ldo.toml model --corner tt` in a scratch copy with the patch applied); the faults check of the whole run that the README names catches it.

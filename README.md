@@ -2,7 +2,7 @@
 
 lipid-rail is a capless low-dropout regulator hard macro on sky130A. It turns a 3.0 to 3.6 V input into 1.8 V for the burst-mode domain of a low-power radio, holds its output through 0.1 to 10 mA load steps with 5 ns edges into 200 pF of on-chip MIM, is trimmed in production and powers down while the radio sleeps. Next to a plain 5T error amplifier sit a discharge sensor and a charge sensor, adaptive-biased V-to-I converters with bounded positive feedback after Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (in Korean, sections II and III). Between them they drive a gate pull-down (MN_PD), a clamped gate pull-up (MP_CH), an output sink (MN_SK) and an output source (MP_SRC), with a Miller capacitor from the pass gate to the output.
 
-Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors. The error amplifier, both sensors and the compensation devices (ldo_error_amp, ldo_discharge_sensor, ldo_charge_sensor, ldo_pass_comp) are drawn in Magic from the kit's device generators, and every bench of the main configuration runs them extracted.
+Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors. The error amplifier, both sensors and the compensation devices (ldo_error_amp, ldo_discharge_sensor, ldo_charge_sensor, ldo_pass_comp) are drawn in Magic from the kit's device generators, and every bench of the main configuration runs them extracted. A real-number SystemVerilog model (model/ldo_model.sv), fitted at each corner from block decks, carries the load step and the trim logic's testbench. The trim logic, trim_sar, is SystemVerilog that goes through the stock OpenROAD flow for sky130hd. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -23,35 +23,47 @@ Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` in the work tree (verdict SIGNOFF OPEN, report in build/signoff/ldo/), with the four drawn cells extracted and the other cells from their schematics. "extracted" below means that run. The clean-clone `.ci/run` of the same sources gave the same figures and is timed in doc/run_times.md. No figure comes from the model yet.
+Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` in the work tree on commit 3d2bb8c (verdict SIGNOFF OPEN, 27 min on 8 cores, report in build/signoff/ldo/). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from that run's report, here and in doc/datasheet.md. The clean-clone `.ci/run` of the same sources is timed in doc/run_times.md.
 
-| Figure | Limit | Worst value | Corner | From | Status |
+<!-- results table: written by doc/results_table.py, do not edit by hand -->
+| Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| Output at mid code, 0.1 to 10 mA, tt | 1.773 to 1.827 V | 1.797 V | tt | extracted | met |
-| Output at mid code, 0.1 to 10 mA, every corner | 1.764 to 1.836 V | 1.793 V | ss_hot | extracted | met |
-| Output error after trim, reference -3% and +3%, 5 samples | within ±1.5% | -0.94% | ss_hot | extracted | met |
-| Output error before trim (printed) | none | 3.38% | ff_hot | extracted | printed |
-| Undershoot, 0.1 to 10 mA | 250 mV | 313 mV (tt 272, ff_hot 307, ss_cold 230) | ss_hot | extracted | missed, pending |
-| Overshoot, 10 to 0.1 mA | 250 mV | 221 mV (tt 199, ss_hot 215, ss_cold 172) | ff_hot | extracted | met |
-| Recovery after load-on | 500 ns | 53 ns | ff_hot | extracted | met |
-| Recovery after load-off | 1000 ns | 698 ns | ss_hot | extracted | met |
-| Phase margin at 0.1, 1 and 10 mA | 45 deg | 61.2 deg | ss_cold, 0.1 mA | extracted | met |
-| Wake time, 1 mA, from 0 V and from a charged output | 2 us | 1.76 us | ss_cold | extracted | met |
-| Quiescent current at 0.1 mA, 5 samples | 60 uA | 57.0 uA | tt | extracted | met |
-| Power-down input current at 85 C (reported) | none | 868 nA | ff_hot | extracted | printed |
-| Supply rejection at 1 MHz, 10 mA (stretch) | 30 dB | 1.3 dB | tt | extracted | missed, gates nothing |
-| Trim comparator offset, sigma of 30 samples | 2 mV | 1.72 mV | ss_hot | schematic | met |
-| Peak VOUT at wake (project row) | 1.98 V | 1.939 V | ff_hot | extracted | met |
-| Lowest VOUT at wake and power-down (project rows) | -10 mV | 0 V | all | extracted | met |
-| Gate drive after VDDL loss with EN high (project row) | 0.1 V | 0.4 mV | ss_hot | extracted | met |
-| Peak VOUT after load-off (project stretch row) | 1.98 V | 2.028 V | ff_hot | extracted | missed, gates nothing |
-| Ripple at rest, 30 samples at ss_cold, ss_hot, ff_hot (project row) | 2 mV | 1.16 mV | ss_hot | extracted | met |
-| MN_PD and MP_SRC current at rest, same samples (project rows) | 2 and 5 uA | 0.77 and 0.86 uA | ff_hot | extracted | met |
-| Input current at rest, same samples (project row) | 65 uA | 68.5 uA, two of 90 samples | ff_hot | extracted | missed, pending |
-| Phase margin at 0.1 mA, same samples (project row) | 45 deg | 59.8 deg | ss_cold | extracted | met |
-| Undershoot and overshoot, 10 samples at tt and ss_hot (project rows) | 250 mV | 321 and 219 mV | ss_hot | extracted | undershoot pending, overshoot met |
+| Output at the load, mid trim code, 0.1 to 10 mA DC, typical | at least 1.773, at most 1.827 | 1.803 V | tt | extracted core | met |
+| Output at the load, mid trim code, 0.1 to 10 mA DC, every corner | at least 1.764, at most 1.836 | 1.793 V | ss_hot | extracted core | met |
+| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.8757 % | ss_hot vref_shift=0.03 sample 1 | extracted core | met |
+| Output error from 1.80 V before trim (printed) | no limit | -3.266 to 3.376 % | all runs | extracted core | printed (stretch) |
+| Undershoot for a 0.1 to 10 mA step | at most 250 | 313 mV | ss_hot | extracted core | missed, pending |
+| Overshoot for a 10 to 0.1 mA step | at most 250 | 220.6 mV | ff_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-on step | at most 500 | 52.76 ns | ff_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-off step | at most 1000 | 698.2 ns | ss_hot | extracted core | met |
+| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 61.22 deg | ss_cold iload=100u | extracted core | met |
+| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.759 us | ss_cold | extracted core | met |
+| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.03 uA | tt sample 1 | extracted core | met |
+| Input current with enable low at 85 C (reported) | no limit | 231 to 867.9 nA | all runs | extracted core | printed (stretch) |
+| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 1.291 dB | tt | extracted core | missed (stretch) |
+| Trim comparator offset, one sigma over mismatch | at most 2 | 1.717 mV | ss_hot, sigma of 30 samples | schematic | met |
+| Model undershoot against the transistors, absolute difference, typical | at most 25 | 10.35 mV | tt | model | met |
+| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 312.6 mV | ss_hot | model | missed, pending |
+| Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 | none | RTL | met |
+| Unknown outputs after reset (Icarus) | at most 0 | 5 | none | RTL | missed, pending |
+| Worst setup and hold slack of the routed trim logic, slow corner, 5% derate | at least 0 | 0.2166 ns | the flow's slow and fast libraries | routed logic | met |
+| Worst setup and hold slack of the routed trim logic, fast corner, 5% derate | at least 0 | 0.167 ns | the flow's slow and fast libraries | routed logic | met |
+| Routing and antenna violations of the routed trim logic | at most 0 | 0 | the flow's slow and fast libraries | routed logic | met |
+| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.939 V | ff_hot | extracted core | met |
+| Lowest VOUT through power-up and both wakes | at least -0.01 | 4.155e-11 V | ss_cold | extracted core | met |
+| Lowest VOUT through the power-down sequence | at least -0.01 | 4.155e-11 V | ss_cold | extracted core | met |
+| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0003802 V | ss_hot | extracted core | met |
+| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.028 V | ff_hot | extracted core | missed (stretch) |
+| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 1.156 mV | ss_hot sample 6 | extracted core | met |
+| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.7659 uA | ff_hot sample 13 | extracted core | met |
+| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 0.8591 uA | ff_hot sample 28 | extracted core | met |
+| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 68.53 uA | ff_hot sample 7 | extracted core | missed, pending |
+| Loop phase margin at 0.1 mA over mismatch | at least 45 | 59.76 deg | ss_cold iload=100u sample 27 | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 320.6 mV | ss_hot sample 8 | extracted core | missed, pending |
+| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 218.9 mV | ss_hot sample 6 | extracted core | met |
+<!-- end of results table -->
 
-The undershoot misses because the discharge sensor's slope stage reaches its gate current 3.6 to 4.7 ns after the output's 20 mV crossing, where the budget asks for 1 ns (doc/hand_check.md). The model, the trim logic's reset test and Verilator bench, its OpenROAD flow and the datasheet are not built yet. signoff/pending lists them with every missed row, and CI prints it.
+The undershoot misses because the discharge sensor's slope stage reaches its gate current 3.6 to 4.7 ns after the output's 20 mV crossing, where the budget asks for 1 ns (doc/hand_check.md). The model's undershoot follows the transistors' and misses at the same corners. The reset test's five unknown outputs are the stored code, which trim_sar passes to CODE from reset by design (doc/attempts.md). signoff/pending lists every missed row with its best figure, and CI prints it.
 
 ## Drawn core
 
@@ -64,9 +76,20 @@ layout/ldo_core.tcl draws each leaf as its own top cell from the kit's Magic gen
 | ldo_charge_sensor | 14505 um2 | clean | match | step overshoot, at most 250 mV | 210 mV, ff_hot (tt 189, ss_cold 162) | SIGNOFF PASS |
 | ldo_pass_comp | 13978 um2 | clean | match | step undershoot, at most 250 mV | 301 mV, ss_hot (tt 261, ss_cold 225) | SIGNOFF OPEN |
 
-These figures come from the whole `signoff run signoff/CELL.toml -j 8` of each configuration in the work tree, with the same sources as the results above.
+These figures come from the whole `signoff run signoff/CELL.toml` of each configuration in the work tree on commit 3d2bb8c, the sources of the results above.
 
 Each cell has its own configuration of kind analog (signoff/CELL.toml), which puts that extracted leaf into the whole regulator and simulates the other cells from their schematics. Magic extracts capacitance only, and its extraction of the kit's MIM unit adds 70 fF between the plates beside the device, so the extracted C_c carries 370 fF (4.6%) more than the drawn 8.06 pF. The planted layout fault (tests/faults/tail_drain_unstrapped.patch) leaves one tail unit of the amplifier without its drain vias, and ldo_error_amp's lvs catches it.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the tree, and each must turn an item that passes into one that fails.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tap_bits_reversed.patch | the divider's tap select wired MSB to LSB in ldo_top | spec row vout_typical |
+| tail_drain_unstrapped.patch | one tail unit of the amplifier drawn without its drain vias | lvs of ldo_error_amp |
+| bias_diode_doubled.patch | ldo_bias's reference diode drawn two units wide, so every bias copy carries about half its current | spec row model_agreement, through the model bench (at tt the model moves to 288 mV and the transistors to 415 mV) |
+| trim_cmp_inverted.patch | trim_sar clears the bit under test when CMP is low instead of high | spec row trim_bench, through the Verilator bench |
 
 ## Macro ports
 
@@ -88,16 +111,26 @@ trim_sar (logic/trim_sar.sv) sits outside the macro. Its stored_code input carri
 
 ## Use
 
-The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, Icarus Verilog, Verilator, Magic, netgen, KLayout, Yosys with its slang frontend, OpenROAD, the OpenROAD flow under $FLOW_HOME and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is on the pending list.
 
     make              # builds the trim logic, runs the dc and load_step benches at tt
     make test         # unit tests, then the layout, then signoff run on every configuration in signoff/
     make layout       # draws the core cells into build/layout/
     make layout-png   # renders each drawn cell to doc/layout_CELL.png
 
-`make blocks` runs the block decks in benches/blocks/ at the four corners, and `make crossings` runs each block's shortest bench at the crossing corners of benches/blocks/crossings.toml (doc/crossings.md). Neither is part of CI.
+Outside CI:
 
-Run times are kept in doc/run_times.md.
+| Target | Does |
+|---|---|
+| `make blocks` | the block decks in benches/blocks/ at the four corners |
+| `make crossings` | each block's shortest bench at the crossing corners of benches/blocks/crossings.toml (doc/crossings.md) |
+| `make model-load-range`, `make model-trim-codes` | the model bench at each corner, then the model alone over the load range and over every code (doc/model.md) |
+| `make logic-reset`, `make logic-bench` | the trim logic's Icarus reset test and Verilator bench on their own |
+| `make flow` | trim_sar through the OpenROAD flow into build/flow/ |
+| `make plots` | the datasheet's curves (doc/plots.py) |
+| `make datasheet-table` | the results table of the datasheet and this page, from the last whole run |
+
+Run times are kept in doc/run_times.md, and the datasheet is doc/datasheet.md.
 
 ## Changes from the plan
 
@@ -110,7 +143,8 @@ The circuit departs from the architecture where simulation showed the plan wrong
 - ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, and MN_PD is 14 times its master. MN_PD and MP_SRC carry poly source resistors (48 and 100 ohm) whose nets pd_src and src_src the benches read.
 - MP_CH's clamp is a native source follower from a replica of one pass finger at about 1 uA.
 - ldo_bias couples the enable lines onto nbias and pbias at wake.
-- The divider's speed-up pair is 1.2 and 0.3 pF, so that a code step settles inside the 750 ns that trim waits for each bit.
+- The divider's speed-up pair is 1.2 and 0.3 pF, so that a code step settles within 0.1 mV in 1.75 us.
+- trim_sar holds each bit for 16 CLK edges, so it decides 3.75 us after the code moves and raises done after 80 edges (20 us), instead of three clocks and 20 edges. The Verilator bench against the model needs that wait (doc/failures.md).
 - ldo_top.spice holds ldo_core (the regulation loop and the wire loads between cells) and ldo_shifters, so that loop_ac can open the loop at fb with the real level shifters in place.
 
 ## Layout of the tree
@@ -118,9 +152,10 @@ The circuit departs from the architecture where simulation showed the plan wrong
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf cell a file, and ldo_top.spice (ldo_core, ldo_shifters, ldo_top), which the benches include |
-| benches/ | ngspice decks and the two command benches (trim, comp_offset), block decks in benches/blocks/ |
+| benches/ | ngspice decks and the command benches (trim, comp_offset, model, trim_rtl), block decks in benches/blocks/ |
 | layout/ | the Magic script of the drawn core and its PNG renderer |
-| logic/ | trim_sar and its d_cosim wrapper |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| tests/ | unit tests of the bench scripts, planted faults in tests/faults/ |
-| doc/ | design review table, hand check and its script, offsets, crossings, failures, attempts at missed rows, run times, layout views |
+| model/ | the real-number model, its testbench and the long records |
+| logic/ | trim_sar and its d_cosim wrapper, its testbenches in logic/tb/, its OpenROAD flow in logic/flow/ |
+| signoff/ | the configurations, the copy of the locked limits and the pending list |
+| tests/ | unit tests of the bench and document scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its plots, model, design review table, hand check and its script, offsets, crossings, failures, attempts at missed rows, run times, layout views |

@@ -115,3 +115,15 @@ The first whole run of the four extracted cells with attempt 36 (`signoff run si
 | 44 | level drive 1.5/0.5, and the clamp diode's bias halved so the replica finger still carries about 1 uA | 1.64 to 1.90 us | 1.918 to 1.948 V | 54.0 uA | 3 | taken |
 | 45 | level drive drawn as 4/L, L = 1.14, 0.9, 0.75 | 2.34, 2.21, 1.78 us | 1.860 to 1.877 V | 54.0 uA | 2 | 4/0.75 taken for the drawing |
 | 46 | extracted core, level drive 4/0.75, 4/0.8, 4/0.85 | 1.66, 1.76, 1.86 us | 1.984, 1.939, 1.903 V | | | 4/0.75 missed the project's peak row by 3.6 mV on the re-enable from a charged output; 4/0.8 taken |
+
+## Unknown outputs after reset (limit 0)
+
+The reset test (logic/tb/trim_sar_reset_tb.sv, run by the trim_rtl bench in Icarus) powers trim_sar up with rst_n, clk, start and cmp unknown, applies reset and counts the outputs that are X or Z after it. It runs 33 cases, one with stored_code unknown and one for each of the 32 known codes. Each attempt below was run as that test in a scratch copy of the tree with the changed trim_sar.
+
+| # | Change | Unknown outputs, stored_code unknown | Unknown outputs, 32 known codes | Stored code at CODE after reset, no clock |
+|---|---|---|---|---|
+| 1 | as built: code is stored_code until a trim starts | 5 (the five code bits) | 0 | yes |
+| 2 | a code register, reset to 16 and loaded from stored_code on the first clock | 0 | 0 | no, CODE reads 16 until CLK runs |
+| 3 | code forced to 16 while rst_n is low, stored_code after release | 0 during reset, 5 after release | 0 | yes |
+
+The state registers (sar, bit mask, phase, trimming) and done are known after reset in every case. The five unknown bits are the stored code itself, which the macro must carry from reset to CODE with CLK held low (a trimmed part has to come up at its code). Any design that keeps that behaviour passes an unknown stored code through, and any design that hides it needs a clock, so attempt 1 stays. The row stays unmet at 5 and in signoff/pending.
