@@ -127,3 +127,15 @@ The reset test (logic/tb/trim_sar_reset_tb.sv, run by the trim_rtl bench in Icar
 | 3 | code forced to 16 while rst_n is low, stored_code after release | 0 during reset, 5 after release | 0 | yes |
 
 The state registers (sar, bit mask, phase, trimming) and done are known after reset in every case. The five unknown bits are the stored code itself, which the macro must carry from reset to CODE with CLK held low (a trimmed part has to come up at its code). Any design that keeps that behaviour passes an unknown stored code through, and any design that hides it needs a clock, so attempt 1 stays. The row stays unmet at 5 and in signoff/pending.
+
+## Failed checks of the trim bench (limit 0)
+
+The Verilator bench (logic/tb/trim_sar_model_tb.sv, run by trim_rtl) trims the model over 13 reference offsets and every stored code and counts failed checks out of 1335. Each attempt was `signoff sim signoff/ldo.toml trim_rtl` in the work tree.
+
+| # | Change | Failures | Model |
+|---|---|---|---|
+| 1 | decision 750 ns after the code moves (4 edges a bit), as planned | 35, each a final code one off the nearest | hard dead zones |
+| 2 | 8 edges a bit (1.75 us) | 8, each a trim that ended one code low after a bit was cleared | hard dead zones |
+| 3 | 16 edges a bit (3.75 us) | 0 | hard dead zones, and again with the soft dead zones of doc/model.md |
+
+Attempt 3 stands. The transistors settle a code step to 0.1 mV in 1.75 us (doc/model.md), so the longer wait is set by the model's slower fall. To bring the model's fall closer, a slow 50 mV fall over 100 ns was added to the slope stages' fit in a scratch copy (`signoff sim signoff/ldo.toml model --corner tt`). The model's 24 to 16 step was still 6.5 mV short 1.75 us after it, against 6.9 mV without the added fall and 0.03 mV on the transistors, so the soft threshold itself leaks and 8 edges was not tried again.

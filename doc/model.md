@@ -86,7 +86,7 @@ The model bench took 4.5 minutes at tt on one core, most of it in the two sensor
 
 ## Long records
 
-These come from the model, with the parameters that the model bench fitted at each corner, and not from the transistors. They were made by `make model-load-range model-trim-codes`, which runs the model bench at each corner into build/model/CORNER and then the model alone (Verilator) from the parameters in that folder.
+These come from the model, with the parameters that the model bench fitted at each corner, and not from the transistors. They were made on the sources of commit 3d2bb8c by `make model-load-range model-trim-codes`, which runs the model bench at each corner into build/model/CORNER and then the model alone (Verilator) from the parameters in that folder.
 
 Undershoot in mV for steps from 0.1 mA to each load with a 5 ns edge:
 

@@ -4,15 +4,18 @@ We time the whole CI on a clean clone with the shared folder beside it, as CI ru
 
 | Run | Time |
 |---|---|
-| `.ci/run` on a clean clone, 8 cores, with the four drawn cells | 1146 s (19 min 6 s) |
-| of which `signoff run signoff/ldo.toml -j 8`, spec check | 937 s |
-| `signoff run signoff/ldo_charge_sensor.toml`, spec check | 45 s |
-| `signoff run signoff/ldo_discharge_sensor.toml`, spec check | 44 s |
-| `signoff run signoff/ldo_error_amp.toml`, spec check | 9 s |
-| `signoff run signoff/ldo_pass_comp.toml`, spec check | 66 s |
-| `signoff run signoff/ldo.toml -j 8` in the work tree, same sources | 781 s |
+| `.ci/run` on a clean clone of commit b9f72e8, 8 cores, with the four drawn cells | 1600 s (26 min 40 s) |
+| of which `signoff run signoff/ldo.toml -j 8`, spec check | 1095 s |
+| of which the same run's faults check (three planted faults) | 310 s |
+| `signoff run signoff/ldo_charge_sensor.toml`, spec check | 32 s |
+| `signoff run signoff/ldo_discharge_sensor.toml`, spec check | 33 s |
+| `signoff run signoff/ldo_error_amp.toml`, spec check | 8 s |
+| `signoff run signoff/ldo_pass_comp.toml`, spec check | 45 s |
+| `signoff run signoff/ldo.toml -j 8` in the work tree on commit 3d2bb8c, with other runs beside it | 1635 s |
+| `make plots`, outside CI, `JOBS=6` | about 10 min |
+| `make model-load-range model-trim-codes`, outside CI, two corners at a time | about 10 min |
 | `make crossings`, outside CI | about 5 min |
 
-The aim of 30 minutes on 8 cores holds. The main configuration grew from 677 to 937 s with the rest bench (90 runs), the phase margin over 90 samples, the step bench over 20 samples and the drawn cells' extraction. On a 2-core machine the whole CI would take about 60 minutes, still within the 120 minutes that CI allows.
+The aim of 30 minutes on 8 cores holds, with little to spare. The main configuration's spec check grew from 937 to 1095 s with the model bench and the longer trim. trim_sar now holds each bit for 16 clocks, so the trim deck simulates 22 us instead of 7 us and takes 135 to 171 s a run against 37 s before. The model bench takes about 4.5 minutes at tt (its two sensor decks and three transistor runs) and 2 to 4 minutes at the other corners, trim_rtl about 2.5 minutes and trim_flow about 75 s. The faults check runs the model bench once more at tt for the planted bias fault. On a 2-core machine the whole CI would take about 90 minutes, within the 120 minutes that CI allows.
 
-The longest single runs are the trim bench (three ngspice runs of one corner and sample, about 110 s) and load_step (about 90 s); each configuration's log in build/signoff/NAME/ holds the rest.
+Each configuration's log in build/signoff/NAME/ holds the time of every run.
