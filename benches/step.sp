@@ -16,8 +16,10 @@ VGRID2 grid2 0 pulse(0 1 10u 0.1n 0.1n 0.025n 0.25n 240)
 RGRID1 grid1 0 1k
 RGRID2 grid2 0 1k
 
+.include source_resistors.inc
+
 .control
-save v(vload)
+save v(vload) v(xdut.xcore.xcomp.pd_src) v(pd_copy)
 tran 1n 12u 7u 10n
 
 meas tran v_start avg v(vload) from=7.5u to=8u
@@ -28,5 +30,17 @@ let undershoot_mv = (v_start - v_low)*1000
 let overshoot_mv = (v_high - v_off)*1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+
+* GATE PULL-DOWN ON THE LOAD-ON EDGE
+* MN_PD and MN_LV share pd_src, so this is the whole pull-down current on the gate
+let ipd = v(xdut.xcore.xcomp.pd_src)/(v(pd_copy)/1m)
+meas tran ipd_peak max ipd from=8u to=8.1u
+let pd_peak_ma = ipd_peak*1e3
+echo "pd_peak_ma = $&pd_peak_ma"
+let v_cross = v_start - 0.02
+meas tran t_cross when v(vload)=v_cross fall=1 from=8u
+meas tran t_pd when ipd=1e-4 rise=1 from=8u
+let pd_delay_ns = (t_pd - t_cross)*1e9
+echo "pd_delay_ns = $&pd_delay_ns"
 .endc
 .end

@@ -1,5 +1,6 @@
-* wake: enable from VOUT at 0 V and from a charged output, 1 mA load
+* wake: enable from VOUT at 0 V and from a charged output, 1 mA load unless iload is set
 .param vref_shift=0
+.param iload=1m
 .include fixture.inc
 .include ../circuits/ldo_top.spice
 
@@ -14,7 +15,7 @@ VC3 code3_src 0 0
 VC2 code2_src 0 0
 VC1 code1_src 0 0
 VC0 code0_src 0 0
-VLOAD iload_set 0 1m
+VLOAD iload_set 0 {iload}
 
 .control
 save v(vload) v(en)

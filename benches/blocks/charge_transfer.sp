@@ -15,7 +15,7 @@ VBOOST boost 0 0.7
 VOUT vout 0 1.8
 VPD drv_pd 0 0
 VSRC drv_src 0 {vdd}
-XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
+XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 
 .control
 save all @m.xchg.xm12.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xchg.xm15.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -6,7 +6,7 @@ IB vin ibias 2u
 VEN en_h 0 {vdd}
 VENB enb_h 0 0
 XBIAS vin 0 ibias en_h enb_h nbias pbias ldo_bias
-XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
+XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src ldo_discharge_sensor
 
 * AMPLIFIER TAIL, PASS GATE AND OUTPUT AT REST
 VBOOST boost 0 0.7
@@ -14,7 +14,7 @@ VGATE gate 0 2.2
 VOUT vout 0 1.8
 VCH drv_ch 0 {vdd}
 VSK drv_sk 0 0
-XCOMP vin 0 gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
+XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 
 .include ../source_resistors.inc
 
