@@ -44,7 +44,7 @@ layout-png: layout
 
 # BLOCK DECKS AND CROSSINGS, OUTSIDE CI
 blocks:
-	@for bench in bias_mirror divider_codes divider_step level_shifter sensor_delay sensor_transfer discharge_trip charge_delay charge_transfer charge_trip pass_iv; do \
+	@for bench in bias_mirror divider_codes divider_step level_shifter sensor_delay sensor_transfer discharge_trip charge_delay charge_transfer charge_trip pass_iv quiescent_share; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --out build/blocks/$$bench.$$corner || exit $$?; \
 	  done; \

@@ -1,55 +1,72 @@
 .subckt ldo_divider vout vss fb code_h4 code_h3 code_h2 code_h1 code_h0 codeb_h4 codeb_h3 codeb_h2 codeb_h1 codeb_h0
 
 * UPPER STRING
-* Long segments and taps share the 1.41 um width, so the ratio holds over the resistor corners.
-* The model gives the contact heads no temperature coefficient, which moves code 31 by about 3 mV from -40 to 85 C.
-XR_TOP0 vout top1 vss sky130_fd_pr__res_high_po_1p41 l=95.82  $ 22.4 kohm each, four in series
-XR_TOP1 top1 top2 vss sky130_fd_pr__res_high_po_1p41 l=95.82
-XR_TOP2 top2 top3 vss sky130_fd_pr__res_high_po_1p41 l=95.82
-XR_TOP3 top3 tap0 vss sky130_fd_pr__res_high_po_1p41 l=95.82
+* 1.05 Mohm in all, 1.7 uA from VOUT at tt. The long segments are 0.35 um wide to keep the string's
+* poly-to-substrate capacitance near 40 fF. At 1.41 um the string would carry 0.7 pF, which sags fb
+* after every VOUT step and made a code step overshoot by 0.6 mV at ss_hot (0.1 mV in 2.9 us, not 2.0 us).
+* Upper and lower segments share the width and nearly the length, so their ratio holds over the resistor
+* corners. The model gives the contact heads no temperature coefficient, which moves code 31 by under 1 mV
+* from -40 to 85 C.
+XR_TOP0 vout top1 vss sky130_fd_pr__res_high_po_0p35 l=38.28  $ 39.1 kohm each, eight in series
+XR_TOP1 top1 top2 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP2 top2 top3 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP3 top3 top4 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP4 top4 top5 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP5 top5 top6 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP6 top6 top7 vss sky130_fd_pr__res_high_po_0p35 l=38.28
+XR_TOP7 top7 tap0 vss sky130_fd_pr__res_high_po_0p35 l=38.28
 
 * TAP STRING
-XR_TAP0 tap0 tap1 vss sky130_fd_pr__res_high_po_1p41 l=1.6  $ 647 ohm, one LSB of fb
-XR_TAP1 tap1 tap2 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP2 tap2 tap3 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP3 tap3 tap4 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP4 tap4 tap5 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP5 tap5 tap6 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP6 tap6 tap7 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP7 tap7 tap8 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP8 tap8 tap9 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP9 tap9 tap10 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP10 tap10 tap11 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP11 tap11 tap12 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP12 tap12 tap13 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP13 tap13 tap14 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP14 tap14 tap15 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP15 tap15 tap16 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP16 tap16 tap17 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP17 tap17 tap18 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP18 tap18 tap19 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP19 tap19 tap20 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP20 tap20 tap21 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP21 tap21 tap22 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP22 tap22 tap23 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP23 tap23 tap24 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP24 tap24 tap25 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP25 tap25 tap26 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP26 tap26 tap27 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP27 tap27 tap28 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP28 tap28 tap29 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP29 tap29 tap30 vss sky130_fd_pr__res_high_po_1p41 l=1.6
-XR_TAP30 tap30 tap31 vss sky130_fd_pr__res_high_po_1p41 l=1.6
+* The taps stay 1.41 um wide, so the contact heads are a tenth of each tap (a third at 0.35 um).
+XR_TAP0 tap0 tap1 vss sky130_fd_pr__res_high_po_1p41 l=8.6  $ 2.26 kohm, one LSB of fb
+XR_TAP1 tap1 tap2 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP2 tap2 tap3 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP3 tap3 tap4 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP4 tap4 tap5 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP5 tap5 tap6 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP6 tap6 tap7 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP7 tap7 tap8 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP8 tap8 tap9 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP9 tap9 tap10 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP10 tap10 tap11 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP11 tap11 tap12 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP12 tap12 tap13 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP13 tap13 tap14 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP14 tap14 tap15 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP15 tap15 tap16 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP16 tap16 tap17 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP17 tap17 tap18 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP18 tap18 tap19 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP19 tap19 tap20 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP20 tap20 tap21 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP21 tap21 tap22 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP22 tap22 tap23 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP23 tap23 tap24 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP24 tap24 tap25 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP25 tap25 tap26 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP26 tap26 tap27 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP27 tap27 tap28 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP28 tap28 tap29 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP29 tap29 tap30 vss sky130_fd_pr__res_high_po_1p41 l=8.6
+XR_TAP30 tap30 tap31 vss sky130_fd_pr__res_high_po_1p41 l=8.6
 
 * LOWER STRING
-XR_BOTTOM0 tap31 bottom1 vss sky130_fd_pr__res_high_po_1p41 l=102.07  $ 23.8 kohm each, eight in series
-XR_BOTTOM1 bottom1 bottom2 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM2 bottom2 bottom3 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM3 bottom3 bottom4 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM4 bottom4 bottom5 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM5 bottom5 bottom6 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM6 bottom6 bottom7 vss sky130_fd_pr__res_high_po_1p41 l=102.07
-XR_BOTTOM7 bottom7 vss vss sky130_fd_pr__res_high_po_1p41 l=102.07
+XR_BOTTOM0 tap31 bottom1 vss sky130_fd_pr__res_high_po_0p35 l=40.81  $ 41.6 kohm each, sixteen in series
+XR_BOTTOM1 bottom1 bottom2 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM2 bottom2 bottom3 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM3 bottom3 bottom4 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM4 bottom4 bottom5 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM5 bottom5 bottom6 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM6 bottom6 bottom7 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM7 bottom7 bottom8 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM8 bottom8 bottom9 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM9 bottom9 bottom10 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM10 bottom10 bottom11 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM11 bottom11 bottom12 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM12 bottom12 bottom13 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM13 bottom13 bottom14 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM14 bottom14 bottom15 vss sky130_fd_pr__res_high_po_0p35 l=40.81
+XR_BOTTOM15 bottom15 vss vss sky130_fd_pr__res_high_po_0p35 l=40.81
 
 * TAP SELECT TREE
 * Each level is a bank of 5 V transmission gates steered by one code bit, LSB first. fb drives gates only,
@@ -185,11 +202,15 @@ XMN_S4_0_1 sel3_1 code_h4 fb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 XMP_S4_0_1 sel3_1 codeb_h4 fb vout sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SPEED-UP CAPACITORS
-* Ratio set for code 16 with the amplifier and sensor gates on fb counted in the lower side. The pair is
-* kept small, about 100 kohm into 1.5 pF and the gates, so that a code step settles well inside the 750 ns that
-* trim waits for each bit (4.0 and 1.8 pF took 0.5 us and left trim off by a full LSB).
-XC_TOP vout fb sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4  $ 1.2 pF
-XC_BOTTOM fb vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2  $ 0.3 pF
+* Ratio set for code 16 against the load that the regulator puts on fb, about 0.19 pF of gates, tree and
+* wire as read from fb's first 4 ns in a load step. There the input pairs' common sources move with fb,
+* while divider_step holds its gates' sources fixed, so the bench counts more load and reads about 7% low
+* at code 16.
+* After a code step VOUT settles with the tap's source resistance (about 230 kohm) times XC_TOP over the tap
+* ratio, about 250 ns at ss_hot, so XC_TOP is kept small. With 1.0 and 0.3 pF a code step took 3.4 us to
+* settle to 0.1 mV at ss_hot.
+XC_TOP vout fb sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1  $ 0.60 pF
+XC_BOTTOM fb vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 0.10 pF
 
 * WIRE LOAD ESTIMATE
 * Tree and tap nets carry about 2 fF each. They are not modelled because fb is held by the MIM pair.

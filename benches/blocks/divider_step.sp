@@ -30,9 +30,9 @@ xg2 tail fb tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=3.3 ad=2.9 as=2.9 pd=20.5
 save v(vout) v(fb)
 foreach code 0 16 31
   alter vcode dc=$code
-  tran 0.2n 1.3u
+  tran 0.2n 4.1u 0 1n
   meas tran fb_start find v(fb) at=95n
-  meas tran fb_end find v(fb) at=1.29u
+  meas tran fb_end find v(fb) at=4.09u
   let ratio = fb_start/1.8
   let half = fb_start + 0.05*ratio
   meas tran t_vout when v(vout)=1.85 rise=1
@@ -43,10 +43,17 @@ foreach code 0 16 31
   let error = abs(v(fb) - fb_start - 0.1*ratio)
   meas tran t_settle when error=1m fall=last
   let fb_settle_ns = (t_settle - 100n)*1e9
+
+  * FINE SETTLING
+  * Read from the last sample outside 0.1 mV rather than a .meas, because a failed
+  * .meas would keep the previous code's value. A run that never settles reads 4000 ns.
+  let outside = error gt 0.1m
+  let fb_settle_fine_ns = (vecmax(outside*time) - 100n)*1e9
   let final_error_mv = (fb_end - fb_start - 0.1*ratio)*1e3
   echo "fb_delay_code{$code}_ns = $&fb_delay_ns"
   echo "fb_error_code{$code}_pct = $&fb_error_pct"
   echo "fb_settle_code{$code}_ns = $&fb_settle_ns"
+  echo "fb_settle_fine_code{$code}_ns = $&fb_settle_fine_ns"
   echo "fb_final_error_code{$code}_mv = $&final_error_mv"
 end
 .endc

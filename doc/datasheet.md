@@ -54,7 +54,7 @@ When EN rises the bias starts, the pass gate's pull-up releases and the gate com
 
 ### Power-down
 
-With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 60 us. The input current at 85 C is 231 to 868 nA over the corners, with EN low and with VDDL lost, highest at ff_hot.
+With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 0.2 ms. The input current at 85 C is 231 to 868 nA over the corners, with EN low and with VDDL lost, highest at ff_hot.
 
 ### Trim
 
