@@ -14,6 +14,7 @@ XCHG vin 0 vref fb vout nbias pbias enb_h drv_sk boost drv_ch ldo_charge_sensor
 VGATE gate 0 {vdd - 1.22}
 VBOOST boost 0 0.7
 VPD drv_pd 0 0
+VLV drv_lv 0 0
 VSRC drv_src 0 {vdd}
 XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 
