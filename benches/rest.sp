@@ -8,7 +8,7 @@ VLOAD iload_set 0 100u
 .include source_resistors.inc
 
 .control
-save v(vload) i(vins) v(vin) v(pd_copy) v(src_copy)
+save v(vload) i(vins) v(vin) v(pd_copy) v(src_copy) v(xdut.xcore.drv_pd) v(xdut.xcore.drv_sk)
 + v(xdut.xcore.xcomp.pd_src) v(xdut.xcore.xcomp.src_src)
 tran 10n 12u 0 20n
 
@@ -21,6 +21,11 @@ let pd_rest_ua = ipd_avg*1e6
 let src_rest_ua = isrc_avg*1e6
 echo "pd_rest_ua = $&pd_rest_ua"
 echo "src_rest_ua = $&src_rest_ua"
+
+* DRIVE LINES
+* drv_sk well above its level in a good sample means the charge sensor half-fires at rest
+meas tran drv_pd_v avg v(xdut.xcore.drv_pd) from=8u to=12u
+meas tran drv_sk_v avg v(xdut.xcore.drv_sk) from=8u to=12u
 
 * RIPPLE AND SUPPLY CURRENT
 meas tran vout_max max v(vload) from=8u to=12u

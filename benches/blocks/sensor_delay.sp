@@ -1,4 +1,4 @@
-* sensor_delay: discharge sensor gate current on a 60 mV fall of VOUT in 4 ns
+* sensor_delay: discharge sensor gate current on a 60 mV fall of VOUT in 4 ns, then 200 mV in 8 ns
 VIN vin 0 {vdd}
 VREF vref 0 1.2
 IB vin ibias 2u
@@ -9,8 +9,8 @@ XDIS vin 0 vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src ldo_discha
 
 * OUTPUT RAMP
 * The divider is not in this deck, so fb is driven with two thirds of the VOUT move.
-VOUT vout 0 pwl(0 1.8 100n 1.8 104n 1.74 300n 1.74 304n 1.8)
-VFB fb 0 pwl(0 1.2 100n 1.2 104n 1.16 300n 1.16 304n 1.2)
+VOUT vout 0 pwl(0 1.8 100n 1.8 104n 1.74 300n 1.74 304n 1.8 500n 1.8 508n 1.6 700n 1.6 704n 1.8)
+VFB fb 0 pwl(0 1.2 100n 1.2 104n 1.16 300n 1.16 304n 1.2 500n 1.2 508n 1.0667 700n 1.0667 704n 1.2)
 
 * AMPLIFIER TAIL AND PASS GATE AT REST
 VBOOST boost 0 0.7
@@ -23,7 +23,7 @@ XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_c
 
 .control
 save v(vout) v(fb) v(drv_pd) v(xcomp.pd_src) v(xcomp.src_src) v(vin) v(pd_copy) v(src_copy)
-tran 0.02n 400n 0 0.1n
+tran 0.02n 800n 0 0.1n
 let r_pd = v(pd_copy)[0]/1m
 let r_src = v(src_copy)[0]/1m
 let ipd = v(xcomp.pd_src)/r_pd
@@ -48,6 +48,16 @@ let delay_pd_ns = (t_pd - t_cross)*1e9
 let delay_src_ns = (t_src - t_cross)*1e9
 echo "delay_pd_ns = $&delay_pd_ns"
 echo "delay_src_ns = $&delay_src_ns"
+
+* FULL-STEP DROOP
+* the second fall has the load step's shape, 200 mV in 8 ns
+meas tran t_cross_full when v(vout)=1.78 fall=2
+meas tran t_pd_full when ipd=1e-4 rise=1 from=500n
+let delay_pd_full_ns = (t_pd_full - t_cross_full)*1e9
+echo "delay_pd_full_ns = $&delay_pd_full_ns"
+meas tran ipd_peak_full max ipd from=500n to=700n
+let ipd_peak_full_ma = ipd_peak_full*1e3
+echo "ipd_peak_full_ma = $&ipd_peak_full_ma"
 meas tran ipd_max max ipd from=100n to=300n
 meas tran isrc_max max isrc from=100n to=300n
 meas tran ipd_rest avg ipd from=50n to=100n

@@ -116,6 +116,44 @@ The first whole run of the four extracted cells with attempt 36 (`signoff run si
 | 45 | level drive drawn as 4/L, L = 1.14, 0.9, 0.75 | 2.34, 2.21, 1.78 us | 1.860 to 1.877 V | 54.0 uA | 2 | 4/0.75 taken for the drawing |
 | 46 | extracted core, level drive 4/0.75, 4/0.8, 4/0.85 | 1.66, 1.76, 1.86 us | 1.984, 1.939, 1.903 V | | | 4/0.75 missed the project's peak row by 3.6 mV on the re-enable from a charged output; 4/0.8 taken |
 
+## Undershoot with R_z and a driver for MN_PD's gate
+
+The design review's gate-path findings (R27, R34 to R38) replaced the attempts above: the slope copy now lifts a small node, pd_in, and a native-follower stack drives MN_PD's gate, R_z sits in series with C_c, and the wake's level drive has its own pull-down MN_LV. Each row is `signoff sim signoff/ldo.toml step --corner ss_hot,ff_hot --schematic --samples 0` in a scratch copy of the tree with one change from the row before it, unless it says otherwise. The schematic aims at 215 mV or less at ss_hot, because drawing added 11 to 20 mV and mismatch up to 20 mV more.
+
+| # | Change | Undershoot ss_hot / ff_hot | Rest at ff_hot | Notes |
+|---|---|---|---|---|
+| 47 | as landed (reference), tt / ss_cold 256 / 221 mV | 295 / 287 mV | met | |
+| 48 | driver: stack of a native diode on a 5 V diode at pd_in, follower and master 4 x, MN_PD 28 units, R_z 300 ohm, MN_LV 14 units on drv_lv | 234 / 215 mV | VOUT 60 mV high, charge sensor half-fires | the native follower (l=0.9) leaks 1 uA into MN_PD's gate at ff_hot |
+| 49 | 48 with a 0.5 uA sink on drv_pd and the rest clamp follower at 0.5/1 | 237 / 228 mV | met | |
+| 50 | 49 with R_z 600 ohm | 232 / 223 mV | | |
+| 51 | 49 with the follower and master 8 x | 233 / 224 mV | | |
+| 52 | 49 with the stack's 5 V diode halved (MN_PD 56 x it) | 232 / 224 mV | | |
+| 53 | 49 with a PMOS cascode on the copy's drain, gate on the rest clamp's hold node | 251 mV (ss_hot) | | slower, dropped |
+| 54 | 51 and 52 together | 229 / 221 mV | | |
+| 55 | 54 with R_z 600 ohm | 227 / 218 mV | | |
+| 56 | 55 with the copy and its cancel doubled (cancel 1.5 x the copy) | 219 / 211 mV | | |
+| 57 | 55 with the copy doubled and its cancel at 1.1 x the copy | 195 / 146 mV | VOUT 50 mV high | the copy runs above its cancel at ff_hot, where 3.3 V across it raises its current by 11% |
+| 58 | 55 with the copy doubled and its cancel at 1.3 x the copy at ff_hot, drv_pd sink 1 uA, charge slope stage at three quarters | 213 / 203 mV | MN_PD 0.33 to 1.67 uA, 58 to 105 uA over 6 samples | 58 misses rest_quiescent over mismatch |
+| 59 | 58 with both natives at l=2 and the drv_pd sink at 2 uA | 230 / 229 mV | MN_PD 0.09 to 0.31 uA, 59 to 61 uA | rest met, undershoot lost |
+| 60 | 59 with both natives at l=1.5 | 222 / 220 mV | MN_PD 0.11 to 0.37 uA, 59 to 61 uA | |
+| 61 | 59 with both natives at l=1.2 | 216 / 213 mV | MN_PD 0.13 to 0.48 uA, 59 to 62 uA | taken |
+| 62 | 61 with the drv_pd sink at 1 uA | 219 / 216 mV | MN_PD 0.19 to 0.70 uA, 58 to 61 uA | 1 uA less quiescent, twice the rest spread; 2 uA kept |
+
+Rest figures are `signoff sim signoff/ldo.toml rest --corner ff_hot --schematic --samples 6`, MN_PD's current and the input current less the load. With attempt 61, its junction areas drawn out and the 1.05 Mohm divider, the step bench reads 195 / 220 / 217 / 171 mV at tt / ss_hot / ff_hot / ss_cold on the schematic, 209 to 230 mV over 10 samples at ss_hot and 182 to 205 mV at tt, and load_step counts one firing an edge at every corner. 300 ohm of R_z with the circuit of attempt 61 fired MN_PD twice on the partial steps at ff_hot (load_step), and 600 ohm once, so 600 ohm stands.
+
+The gate path still waits. From the output's 20 mV crossing to 0.1 mA of gate pull-down the step bench reads 3.6 ns at tt, ff_hot and ss_cold and 4.4 ns at ss_hot, against 1.5 ns aimed at, and the sensor_delay block deck's 200 mV droop gives 4.0 to 5.1 ns. Most of it is the copy's climb past its cancel (about 9 mV of output fall at ff_hot at 1.3 x, more at the slow corners where the copy runs lower) and the stack's swing at pd_in from its rest to the current that MN_PD needs. The rest clamp cannot move pd_in closer, because the native follower leaks into MN_PD's gate at ff_hot.
+
+### Wake at 0.1 mA
+
+After a re-enable from a charged output the gate starts at VIN. At 0.1 mA the level stage settles where MP_SRC carries the load, 46 mV below the target, and its copy onto MN_LV stays below the surplus sink, so the amplifier alone slews the gate down. Runs are `signoff sim signoff/ldo.toml wake --at iload=100u --schematic` in scratch copies, wake time from 0 V and from the charged output.
+
+| # | Change from attempt 61 | Wake at 0.1 mA, tt / ss_cold | Wake at 1 mA, ss_cold | Wake peak ff_hot |
+|---|---|---|---|---|
+| 63 | none, MN_LV's surplus sink 3 uA | 3.42 / 3.43 us | 1.64 us | 1.848 V |
+| 64 | surplus sink 0.5 uA | 3.04 / 2.81 us | 1.25 us | |
+| 65 | surplus sink 0.5 uA, level drive 8/0.8 | 0.62 / 1.03 us | 0.95 us | 1.964 V |
+| 66 | surplus sink 0.5 uA, level drive 6/0.8 | 0.91 / 1.47 us | 1.07 us | 1.924 V, taken |
+
 ## Unknown outputs after reset (limit 0)
 
 The reset test (logic/tb/trim_sar_reset_tb.sv, run by the trim_rtl bench in Icarus) powers trim_sar up with rst_n, clk, start and cmp unknown, applies reset and counts the outputs that are X or Z after it. It runs 33 cases, one with stored_code unknown and one for each of the 32 known codes. Each attempt below was run as that test in a scratch copy of the tree with the changed trim_sar.
