@@ -1,6 +1,6 @@
 # DEVICE SIZES
 # Each entry is one generated unit: device, w and l in um, fingers. A schematic device
-# is a whole number of units, and the patterns below set how many and in which order.
+# is a whole number of units, and the rows of the cell tables set how many and in which order.
 # Rows run their drain and source tracks at fixed offsets from the centre line, mostly
 # 0.6 um and 1.2 um. A unit narrower than its track is cut at its centre and jogs to the
 # track in metal2, so no track may cross it at the centre line.
@@ -101,84 +101,312 @@ array set mim_size {
 set cc_unit {28.2 28.2}
 set cc_rows {3 2}             ;# units in each row of C_c, 8.06 pF in all
 
-# Letters of each row and the entry of size behind each (D is a dummy), then the
-# units of each row from left to right
-array set row_kinds {
-    pair       {D pair A pair B pair}
-    load       {D load A load B load}
-    tail       {D tail T tail}
-    sink       {D dummy_n05 K sink}
-    pull_down  {D dummy_n05 P pull_down}
-    clamp      {D dummy_nvt C clamp M clamp_diode}
-    refn       {D dummy_n2 R replica_bias}
-    source     {D dummy_p05 S source M source_master}
-    pull_up    {D dummy_p05 L bleed C pull_up M pull_master}
-    refp       {D dummy_p2 R replica B clamp_bias}
+# CELL TABLES
+# One table for each cell holds all that the cell joins, read by one placing pass and one
+# wiring pass:
+#   ports   the schematic's ports, labelled as ports where their column or riser ends
+#   columns nets that climb a metal3 column of their own right of the rows, in this order:
+#           the supplies and biases that most rows join. Every other net stays in its
+#           row group: it climbs a short riser beside the rings over the rows that join
+#           it only, risers that don't meet share a track, and the first nets the rows
+#           join come nearest the rings
+#   lines   nets whose passives meet their first row track straight along it in metal4,
+#           at its height, and not through a column (the slope nodes)
+#   row     NAME RING SUPPLY KINDS PATTERN JOINS: a row of units in its own guard ring
+#           (p ties the substrate, n sits in a well), its ring on SUPPLY. KINDS gives each
+#           letter's entry of size (D is a dummy, tied to the ring), PATTERN the units from
+#           left to right, stacked above the row before. JOINS hold a line for each net
+#           the row joins: the net, then LETTERS TERMINAL for each terminal on it:
+#             s0@Y, s1@Y  even (outer) or odd strips onto a metal2 track Y um off the centre
+#             g+, g-      gates on the row's upper or lower contact line
+#             tie         a one-finger diode's drain to its upper gate, on the same net
+#   place   PROC: something other than a row of units, placed at this point of the stack
+#   ends    NAME {TERMINAL NET ...}: a passive's terminals (MIM top and bottom, resistor
+#           end 1 above and -1 below)
+#   ring    NAME NET LAYER: a passive's guard ring to its supply column over metal2 or metal4
+# Every net here is labelled on metal where its column or riser ends.
+array set cell_table {}
+
+set cell_table(ldo_error_amp) {
+    ports {vin vss vref fb gate nbias boost}
+    columns {vin vss}
+    # tail, three bias units as two generated units of one finger
+    row tail p vss {D tail T tail} {D T T D} {
+        vss    T s0@-0.6
+        boost  T s1@0.6
+        nbias  T g+
+    }
+    # input pair, fb on the diode side
+    row pair p vss {D pair A pair B pair} {D A B B A D} {
+        boost   AB s0@-1.2
+        mirror  A s1@0
+        gate    B s1@1.2
+        fb      A g+
+        vref    B g-
+    }
+    # load mirror, XM3 diode-connected
+    row load n vin {D load A load B load} {D A B B A D} {
+        vin     AB s0@-0.6
+        mirror  A s1@0   AB g+
+        gate    B s1@0.6
+    }
 }
-array set pattern {
-    pair       {D A B B A D}
-    load       {D A B B A D}
-    tail       {D T T D}
-    sink       {D K K K K K D}
-    pull_down  {D P D}
-    clamp      {D C C M C C C D}
-    refn       {D R D}
-    source     {D S S S S S M S S S S S D}
-    pull_up    {D L C C M C C C D}
-    refp       {D R R B D}
+
+set cell_table(ldo_pass_comp) {
+    ports {vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias}
+    columns {vout gate vin vss nbias pbias}
+    # C_c, its top plates on gate and its bottom plates on vout
+    ends cc {top gate bottom vout}
+    # MN_SK
+    row sink p vss {D dummy_n05 K sink} {D K K K K K D} {
+        vss     K s0@-0.6
+        vout    K s1@0.6
+        drv_sk  K g+
+    }
+    # MN_PD
+    row pull_down p vss {D dummy_n05 P pull_down} {D P D} {
+        pd_src  P s0@-0.6
+        gate    P s1@0.6
+        drv_pd  P g+
+    }
+    # the two poly source resistors, MN_PD's and MP_SRC's
+    place source_resistors
+    ends rpd {1 pd_src -1 vss}
+    ends rsrc {1 src_src -1 vin}
+    ring resistors vss metal2
+    # native clamp MN_CL and its diode
+    row clamp p vss {D dummy_nvt C clamp M clamp_diode} {D C C M C C C D} {
+        gate     C s0@-0.6
+        pullup   C s1@0
+        replica  M s0@0.6
+        vclamp   M tie   CM g+
+    }
+    # clamp reference, NMOS bias
+    row refn p vss {D dummy_n2 R replica_bias} {D R D} {
+        vss      R s0@-0.6
+        replica  R s1@0.6
+        nbias    R g+
+    }
+    # MP_SRC and its master
+    row source n vin {D dummy_p05 S source M source_master} {D S S S S S M S S S S S D} {
+        src_src  S s0@-0.6
+        vout     S s1@0
+        vin      M s0@0.6
+        drv_src  M tie   SM g+
+    }
+    # MP_CH, its master and the bleed; the bleed's drain climbs to the gate line
+    row pull_up n vin {D dummy_p05 L bleed C pull_up M pull_master} {D L C C M C C C D} {
+        vin     CM s0@-0.6   L s1@-0.6
+        pullup  C s1@0.6
+        drv_ch  L s0@1.275   M tie   CM g+
+        pbias   L g-
+    }
+    # clamp reference, PMOS replica and clamp bias
+    row refp n vin {D dummy_p2 R replica B clamp_bias} {D R R B D} {
+        vin      RB s0@-0.6
+        replica  R s1@0   R g+
+        vclamp   B s1@0.6
+        pbias    B g-
+    }
 }
-array set row_kinds {
-    discharge_mirror   {D discharge_mirror A discharge_mirror B discharge_mirror}
-    discharge_pull     {D dummy_n05 P discharge_pd_master E discharge_pd_off N discharge_enable_n}
-    discharge_level    {D dummy_n05 E discharge_level_off L discharge_level_diode S discharge_source_drive H discharge_share}
-    discharge_copies   {D dummy_n05 A discharge_adapt_sink B discharge_boost}
-    discharge_nbias    {D dummy_n2 C discharge_cancel B discharge_diode_bias}
-    discharge_zone     {D dummy_n2 Z discharge_dead_zone S discharge_share_limit}
-    discharge_rest     {D dummy_n05 R discharge_rest}
-    discharge_hold     {D dummy_n05 H discharge_hold P discharge_follower_pd L discharge_follower}
-    discharge_pair     {D discharge_pair A discharge_pair B discharge_pair}
-    discharge_slope    {D discharge_slope A discharge_slope_diode S discharge_slope}
-    discharge_tail     {D dummy_p2 T discharge_tail W discharge_tail_switch}
-    discharge_adapt    {D dummy_p05 A discharge_adapt_diode B discharge_adapt_copy H discharge_hold_bias X discharge_level_drive}
-    discharge_enable   {D dummy_p05 E discharge_enable_p P discharge_park}
-    charge_mirror      {D charge_mirror A charge_mirror B charge_mirror}
-    charge_output      {D dummy_n05 E charge_output_off O charge_output_diode W charge_pull_drive}
-    charge_copies      {D dummy_n05 A charge_adapt_sink B charge_boost}
-    charge_slope       {D charge_slope_copy S charge_slope_diode O charge_slope_copy}
-    charge_hold_bias   {D dummy_n2 B charge_hold_bias}
-    charge_pair        {D charge_pair A charge_pair B charge_pair}
-    charge_bias        {D dummy_p2 T charge_tail B charge_slope_bias R charge_rest_source Z charge_dead_zone}
-    charge_switch      {D dummy_p05 W charge_tail_switch A charge_adapt_diode C charge_adapt_copy}
-    charge_rest        {D dummy_p05 R charge_rest}
-    charge_hold        {D dummy_p05 H charge_hold_diode}
-    charge_follower    {F charge_follower}
+
+set cell_table(ldo_discharge_sensor) {
+    ports {vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src}
+    columns {vss vin nbias pbias enb_h slope_bias vref_dz}
+    lines {slope}
+    # slope stage capacitors and resistors
+    ends couple {top vout bottom slope}
+    ends hold {top slope_bias bottom vin}
+    ends filter {-1 slope 1 slope_bias}
+    ends zone {1 vref -1 vref_dz}
+    ring resistors vss metal4
+    # Rows in signal order from the foot. drv_pd is the most sensitive node (about 0.4 mV
+    # of undershoot for each fF of wiring at tt), so its five rows stand together, its
+    # devices sit at the riser end of their rows and it takes the first riser. The slope
+    # line is MP_SLOPE's upper gate line, straight to R_F's lower end and C_F's edge.
+    # slope diode MP_DIODE among the units of MP_SLOPE
+    row discharge_slope n vin {D discharge_slope A discharge_slope_diode S discharge_slope} {D S A S D} {
+        vin         AS s0@-1.2
+        slope_bias  A s1@0   A g-
+        drv_pd      S s1@1.2
+        slope       S g+
+    }
+    # slope cancel and slope diode bias
+    row discharge_nbias p vss {D dummy_n2 C discharge_cancel B discharge_diode_bias} {D B C C D} {
+        vss         CB s0@-0.6
+        drv_pd      C s1@0.6
+        slope_bias  B s1@0
+        nbias       CB g+
+    }
+    # pull-down master XM5, its enable pull-down XM6 and the enable inverter's NMOS
+    row discharge_pull p vss {D dummy_n05 P discharge_pd_master E discharge_pd_off N discharge_enable_n} {D E N P D} {
+        vss      PEN s0@-0.6
+        drv_pd   E s1@0.6   P tie   P g+
+        enabled  N s1@0
+        enb_h    EN g-
+    }
+    # rest clamp followers XM23 and XM24 with the hold diode XM21
+    row discharge_hold p vss {D dummy_n05 H discharge_hold P discharge_follower_pd L discharge_follower} {D H L P D} {
+        rest    H s0@-0.75
+        vin     PL s0@-0.25
+        level   L s1@0.25
+        drv_pd  P s1@0.75
+        hold    H tie   HPL g+
+    }
+    # adaptive tail mirror, the level drive XM27 and the rest clamp bias XM20
+    row discharge_adapt n vin {D dummy_p05 A discharge_adapt_diode B discharge_adapt_copy H discharge_hold_bias X discharge_level_drive} {D A B H X D} {
+        vin     ABHX s0@-0.6
+        tail    B s1@0.6
+        hold    H s1@0
+        drv_pd  X s1@1.2
+        adapt   A tie   ABX g+
+        pbias   H g-
+    }
+    # level diode XM7 with XM8, source drive XM19 and level share XM25
+    row discharge_level p vss {D dummy_n05 E discharge_level_off L discharge_level_diode S discharge_source_drive H discharge_share} {D E L S H D} {
+        vss      ELSH s0@-0.75
+        level    E s1@0.25   L tie   LSH g+
+        drv_src  S s1@-0.25
+        share    H s1@0.75
+        enb_h    E g-
+    }
+    # adaptive tail sink XM15 and boost XM18
+    row discharge_copies p vss {D dummy_n05 A discharge_adapt_sink B discharge_boost} {D A B D} {
+        vss    AB s0@-0.6
+        adapt  A s1@0
+        boost  B s1@0.6
+        level  AB g+
+    }
+    # current comparison mirror, XM3 diode-connected, vss between its two drains
+    row discharge_mirror p vss {D discharge_mirror A discharge_mirror B discharge_mirror} {D A B D} {
+        vss     AB s0@0
+        mirror  A s1@-0.6   AB g+
+        level   B s1@0.6
+    }
+    # input pair in a well of its own on tail, vref_dz on the XM1 side
+    row discharge_pair n tail {D discharge_pair A discharge_pair B discharge_pair} {D A B B A A B B A D} {
+        tail     AB s0@-1.2
+        mirror   A s1@0
+        level    B s1@1.2
+        vref_dz  A g+
+        fb       B g-
+    }
+    # standby tail and its enable switch XM14
+    row discharge_tail n vin {D dummy_p2 T discharge_tail W discharge_tail_switch} {D T W T T D} {
+        vin      T s0@-0.6
+        tail_on  T s1@0   W s0@0
+        tail     W s1@0.6
+        pbias    T g+
+        enb_h    W g-
+    }
+    # dead-zone sink and the 2.5 uA share limit XM26
+    row discharge_zone p vss {D dummy_n2 Z discharge_dead_zone S discharge_share_limit} {D Z S D} {
+        vss         Z s0@-0.75
+        vref_dz     Z s1@-0.25
+        slope_bias  S s1@0.25
+        share       S s0@0.75
+        nbias       ZS g+
+    }
+    # enable inverter's PMOS and the slope park switch
+    row discharge_enable n vin {D dummy_p05 E discharge_enable_p P discharge_park} {D E P D} {
+        vin         EP s0@-0.6
+        enabled     E s1@0.6   P g-
+        slope_bias  P s1@0
+        enb_h       E g+
+    }
+    # rest clamp diode XM22
+    row discharge_rest p vss {D dummy_n05 R discharge_rest} {D R R R R D} {
+        vss   R s0@-0.6
+        rest  R s1@0.6   R g+
+    }
 }
-array set pattern {
-    discharge_mirror   {D A B D}
-    discharge_pull     {D E N P D}
-    discharge_level    {D E L S H D}
-    discharge_copies   {D A B D}
-    discharge_nbias    {D B C C D}
-    discharge_zone     {D Z S D}
-    discharge_rest     {D R R R R D}
-    discharge_hold     {D H L P D}
-    discharge_pair     {D A B B A A B B A D}
-    discharge_slope    {D S A S D}
-    discharge_tail     {D T W T T D}
-    discharge_adapt    {D A B H X D}
-    discharge_enable   {D E P D}
-    charge_mirror      {D A B D}
-    charge_output      {D E O W D}
-    charge_copies      {D A B D}
-    charge_slope       {D O O S O O D}
-    charge_hold_bias   {D B D}
-    charge_pair        {D A B B A A B B A D}
-    charge_bias        {D Z T B T T R R R R R R D}
-    charge_switch      {D W A C D}
-    charge_rest        {D R R R R D}
-    charge_hold        {D H D}
-    charge_follower    {F}
+
+set cell_table(ldo_charge_sensor) {
+    ports {vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch}
+    columns {vss vin nbias pbias enb_h}
+    lines {slope}
+    # slope stage capacitor and dead-zone resistor
+    ends couple {top vout bottom slope}
+    ends zone {1 vref -1 ref_dz}
+    ring resistors vss metal4
+    # Rows in signal order, so that slope, drv_ch, drv_sk and mirror each climb a short
+    # riser; C_F's edge meets the slope row's gate line straight
+    # slope diode among the units of its copy, drv_ch kept away from slope
+    row charge_slope p vss {D charge_slope_copy S charge_slope_diode O charge_slope_copy} {D O O S O O D} {
+        vss     SO s0@0
+        drv_ch  O s1@-1.2
+        slope   SO g+   S s1@1.2
+    }
+    # drv_ch follower XMHF, alone in a small well on drv_ch to keep the well off drv_ch's load
+    row charge_follower n drv_ch {F charge_follower} {F} {
+        drv_ch   F s0@-0.6
+        vss      F s1@0.6
+        hold_ch  F g+
+    }
+    # pbias units: dead-zone source, standby tail, slope bias, and the rest source at the column end
+    row charge_bias n vin {D dummy_p2 T charge_tail B charge_slope_bias R charge_rest_source Z charge_dead_zone} {D Z T B T T R R R R R R D} {
+        vin      TBRZ s0@0
+        tail_on  T s1@1.2
+        slope    B s1@-0.6
+        drv_ch   R s1@0.6
+        ref_dz   Z s1@-1.2
+        pbias    TBRZ g+
+    }
+    # output diode XM5, its enable pull-down XM6 and the weak drv_ch copy XM17
+    row charge_output p vss {D dummy_n05 E charge_output_off O charge_output_diode W charge_pull_drive} {D E O W D} {
+        vss     EOW s0@-0.6
+        drv_sk  E s1@0.6   O tie   OW g+
+        drv_ch  W s1@0
+        enb_h   E g-
+    }
+    # adaptive tail sink XM13 and boost XM16
+    row charge_copies p vss {D dummy_n05 A charge_adapt_sink B charge_boost} {D A B D} {
+        vss     AB s0@-0.6
+        adapt   A s1@0
+        boost   B s1@0.6
+        drv_sk  AB g+
+    }
+    # current comparison mirror, XM3 diode-connected, vss between its two drains
+    row charge_mirror p vss {D charge_mirror A charge_mirror B charge_mirror} {D A B D} {
+        vss     AB s0@0
+        mirror  A s1@-0.6   AB g+
+        drv_sk  B s1@0.6
+    }
+    # input pair in a well of its own on tail, ref_dz on the XM2 side
+    row charge_pair n tail {D charge_pair A charge_pair B charge_pair} {D A B B A A B B A D} {
+        tail    AB s0@-1.2
+        mirror  A s1@0
+        drv_sk  B s1@1.2
+        fb      A g+
+        ref_dz  B g-
+    }
+    # tail enable switch XM12 and the adaptive tail mirror
+    row charge_switch n vin {D dummy_p05 W charge_tail_switch A charge_adapt_diode C charge_adapt_copy} {D W A C D} {
+        tail_on  W s0@0
+        tail     WC s1@0.6
+        vin      AC s0@-0.6
+        adapt    A tie   AC g+
+        enb_h    W g-
+    }
+    # hold_ch bias
+    row charge_hold_bias p vss {D dummy_n2 B charge_hold_bias} {D B D} {
+        vss      B s0@-0.6
+        hold_ch  B s1@0.6
+        nbias    B g+
+    }
+    # hold diode XMHD in a well on rest_ch
+    row charge_hold n rest_ch {D dummy_p05 H charge_hold_diode} {D H D} {
+        rest_ch  H s0@-0.6
+        hold_ch  H tie   H g+
+    }
+    # drv_ch rest diode XMHR
+    row charge_rest n vin {D dummy_p05 R charge_rest} {D R R R R D} {
+        vin      R s0@-0.6
+        rest_ch  R s1@0.6   R g+
+    }
 }
+
+
 
 set unit_gap 0.8      ;# between unit outlines in a row
 set ring_gap 0.8      ;# from unit outlines to the guard ring
@@ -421,106 +649,263 @@ proc place_row {type kinds prefix x_right pattern} {
     return $names
 }
 
-# COLUMNS
-# Every net that leaves a row climbs a metal3 column right of the rows
-proc columns {x0 nets} {
+# TABLES
+# Comment lines may stand in a table; each entry starts with its keyword
+proc entries {text} {
+    set clean [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    set arity {ports 1 columns 1 lines 1 row 6 place 1 ends 2 ring 3}
+    set result {}
+    for {set i 0} {$i < [llength $clean]} {incr i [expr {$n + 1}]} {
+        set n [dict get $arity [lindex $clean $i]]
+        lappend result [lrange $clean $i [expr {$i + $n}]]
+    }
+    return $result
+}
+
+proc table_value {key} {
+    foreach entry $::entries {
+        if {[lindex $entry 0] eq $key} {return [lindex $entry 1]}
+    }
+}
+
+proc begin_cell {name} {
+    if {[info exists ::cell_name]} {cellname create $name} else {cellname rename (UNNAMED) $name}
+    load $name
+    set ::cell_name $name
+    set ::entries [entries $::cell_table($name)]
+    set ::tracks {}
     array unset ::column
     array unset ::column_ys
-    set x $x0
-    foreach net $nets {
-        set ::column($net) $x
-        set ::column_ys($net) {}
-        set x [expr {$x + $::column_pitch}]
+}
+
+# PLACING PASS
+# The rows stand right of x_left, right-aligned, from y_start up
+proc place_rows {x_left y_start} {
+    set widest 0
+    foreach entry [lsearch -all -inline -index 0 $::entries row] {
+        lassign $entry - name type supply kinds pattern
+        set widest [expr {max($widest, [lindex [row_span $kinds $pattern] 0])}]
+    }
+    set ::rows_right [expr {$x_left + $::ring_width + 0.6 + 2 * $::ring_gap + $widest}]
+    set ::y_cursor $y_start
+    foreach entry $::entries {
+        lassign $entry key name type supply kinds pattern
+        if {$key eq "row"} {set ::placed($name) [place_row $type $kinds $name $::rows_right $pattern]}
+        if {$key eq "place"} {$name}
     }
 }
 
-proc run_to {net y x_from} {
-    hwire metal2 $y $x_from $::column($net)
-    via2 $::column($net) $y
-    lappend ::column_ys($net) $y
+# WIRING PASS
+# A track runs from x_from (x_to is its far end on the rows) to its net's column, drawn
+# once every column is placed; metal2 and metal4 ones end on a via, metal3 ones join it
+proc run_to {net y x_from {layer metal2} {width 0.3} {x_to {}}} {
+    if {$x_to eq {}} {set x_to $x_from}
+    lappend ::tracks [list $net $layer $y $x_from $width $x_to]
 }
 
-# Strips of the given parity, at offset from the row centre, onto one track to a column
+# Metal4 from a passive at x y to its column, or along its line
+proc link {net x y} {
+    run_to $net $y $x [expr {$net in [table_value lines] ? "line" : "metal4"}] 1.0
+}
+
+# A line net's passives meet its first row track, at that track's height
+proc line_y {net} {
+    if {$net ni [table_value lines]} return
+    foreach track $::tracks {
+        lassign $track name layer y
+        if {$name eq $net && $layer eq "metal2"} {return $y}
+    }
+}
+
+proc row_track {net y xs} {
+    run_to $net $y [tcl::mathfunc::min {*}$xs] metal2 0.3 [tcl::mathfunc::max {*}$xs]
+}
+
+# Strips of the given parity, at offset from the row centre, onto one track
 proc sd {names parity offset net} {
     set y [expr {[lindex $::unit([lindex $names 0]) 1] + $offset}]
-    set x_from {}
+    set xs {}
     foreach name $names {
         strap $name $parity $y
-        foreach x [strips $name $parity] {
-            if {$x_from eq {} || $x < $x_from} {set x_from $x}
-        }
+        lappend xs {*}[strips $name $parity]
     }
-    run_to $net $y $x_from
+    row_track $net $y $xs
+    return $y
 }
 
 # Gate track on the row's outer contact line; a shorter unit climbs to it in metal1
 proc gt {names side net} {
     set first [lindex $names 0]
-    lassign $::unit($first) cx cy
-    set y [expr {$cy + $side * ($::row_half($first) - 0.165)}]
-    set x_from {}
+    set y [expr {[lindex $::unit($first) 1] + $side * ($::row_half($first) - 0.165)}]
+    set xs {}
     foreach name $names {
         set own [gate_bar $name $side]
         foreach x [gates $name] {
-            if {abs($own - $y) > 0.001} {
-                vwire metal1 $x $own $y 0.32
-            }
+            if {abs($own - $y) > 0.001} {vwire metal1 $x $own $y 0.32}
             via1 $x $y x
+            lappend xs $x
         }
-        set x [lindex [gates $name] 0]
-        if {$x_from eq {} || $x < $x_from} {set x_from $x}
     }
-    run_to $net $y $x_from
+    row_track $net $y $xs
+    return $y
+}
+
+# One row's joins, a line for each net; two nets may not share a track
+proc wire_row {row joins} {
+    set taken {}
+    foreach line [split $joins \n] {
+        foreach {letters terminal} [lassign $line net] {
+            set names [of $::placed($row) [split $letters ""]]
+            if {$names eq {}} {error "$row: no units $letters"}
+            if {[regexp {^s([01])@(-?[0-9.]+)$} $terminal - parity offset]} {
+                set y [sd $names $parity $offset $net]
+            } elseif {$terminal in {g+ g-}} {
+                set y [gt $names [expr {$terminal eq "g+" ? 1 : -1}] $net]
+            } elseif {$terminal eq "tie"} {
+                foreach name $names {diode_tie $name}
+                continue
+            } else {
+                error "$row: unknown terminal $terminal"
+            }
+            set key [format %.3f $y]
+            if {[dict exists $taken $key] && [dict get $taken $key] ne $net} {
+                error "$row: $net and [dict get $taken $key] share the track at $key"
+            }
+            dict set taken $key $net
+        }
+    }
 }
 
 # Ring to its supply column from the top right corner
-proc ring_link {prefix net} {
+proc ring_link {prefix net {layer metal2}} {
     lassign $::ring_box($prefix) x1 y1 x2 y2
     set x [expr {$x2 + $::ring_width / 2.0}]
     set y [expr {$y2 + $::ring_width / 2.0}]
-    via1 $x $y
-    run_to $net $y $x
+    if {$layer eq "metal2"} {
+        via1 $x $y
+        run_to $net $y $x
+    } else {
+        stack $x $y
+        link $net $x $y
+    }
 }
 
-# Columns end 1.5 um above their last via, where the label sits
+# Rows first, so that a line net's track is there when its passives join it
+proc wire_cell {} {
+    foreach entry [lsearch -all -inline -index 0 $::entries row] {
+        lassign $entry - name type supply kinds pattern joins
+        wire_row $name $joins
+        ring_link $name $supply
+    }
+    foreach entry $::entries {
+        lassign $entry key name terminals layer
+        if {$key eq "ring"} {ring_link $name $terminals $layer}
+        if {$key ne "ends"} continue
+        foreach {terminal net} $terminals {
+            if {$name eq "cc"} {
+                cc_end $terminal $net
+            } elseif {[info exists ::mim($name)]} {
+                mim_$terminal $name $net
+            } elseif {[info exists ::poly($name)]} {
+                poly_end $name $terminal $net
+            } else {
+                resistor_end $name $terminal $net
+            }
+        }
+    }
+}
+
+# COLUMNS AND RISERS
+# The listed columns stand in order right of the risers. A riser takes the first track,
+# counted from the rings, that is free from 0.5 um under its lowest join to 0.5 um over
+# its label, in the order the rows first join the nets; columns and risers end 1.5 um
+# above their last via, where the label sits. A line net's passives meet the left end of
+# its first row track in metal4; when that track is all it has on the rows, it needs no
+# column and is labelled on the line.
 proc column_top {net} {
     return [expr {[tcl::mathfunc::max {*}$::column_ys($net)] + 1.5}]
 }
 
 proc draw_columns {} {
+    set nets {}
+    foreach track $::tracks {
+        lassign $track net layer y
+        if {$net ni $nets} {lappend nets $net}
+        if {$layer ne "line"} {lappend ::column_ys($net) $y}
+    }
+    set listed [table_value columns]
+    set lines [table_value lines]
+    set ports [table_value ports]
+    set x0 [expr {$::rows_right + $::ring_width + 2.1}]
+    set risers {}
+    foreach net $nets {
+        if {$net in $listed || ($net in $lines && [llength $::column_ys($net)] == 1)} continue
+        set low [expr {[tcl::mathfunc::min {*}$::column_ys($net)] - 0.5}]
+        set high [expr {[column_top $net] + 0.5}]
+        for {set k 0} {1} {incr k} {
+            set free 1
+            foreach {a b} [lindex $risers $k] {
+                if {$low < $b && $a < $high} {set free 0}
+            }
+            if {$free} break
+        }
+        if {$k == [llength $risers]} {lappend risers {}}
+        lset risers $k [concat [lindex $risers $k] $low $high]
+        set ::column($net) [expr {$x0 + $k * $::column_pitch}]
+    }
+    foreach net $listed {
+        set ::column($net) [expr {$x0 + ([llength $risers] + [lsearch $listed $net]) * $::column_pitch}]
+    }
+
+    foreach net $lines {
+        set y [line_y $net]
+        set x_line [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 2 $::tracks $y] $net] 3]
+        set ends {}
+        foreach track [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $::tracks $net] line] {
+            lappend ends [lindex $track 3]
+        }
+        set x1 [tcl::mathfunc::min {*}$ends]
+        hwire metal4 $y $x1 $x_line 1.0
+        stack $x_line $y
+        if {![info exists ::column($net)]} {
+            pin $net metal4 $x1 [expr {$y - 0.5}] [expr {$x1 + 1.0}] [expr {$y + 0.5}] [expr {$net in $ports}]
+        }
+    }
+    foreach track $::tracks {
+        lassign $track net layer y x_from width x_to
+        if {$layer eq "line"} continue
+        if {![info exists ::column($net)]} {
+            hwire $layer $y $x_from $x_to $width
+            continue
+        }
+        set x $::column($net)
+        hwire $layer $y $x_from $x $width
+        if {$layer eq "metal2"} {via2 $x $y}
+        if {$layer eq "metal4"} {via3 $x $y}
+    }
+    foreach net $ports {
+        if {$net ni $nets} {error "port $net joins nothing"}
+    }
     foreach net [array names ::column] {
-        set ys $::column_ys($net)
-        if {$ys eq {}} continue
-        set low [tcl::mathfunc::min {*}$ys]
-        vwire metal3 $::column($net) [expr {$low - 0.2}] [column_top $net] 0.4
+        set x $::column($net)
+        if {![info exists ::column_ys($net)]} continue
+        set top [column_top $net]
+        vwire metal3 $x [expr {[tcl::mathfunc::min {*}$::column_ys($net)] - 0.2}] $top 0.4
+        pin $net metal3 [expr {$x - 0.2}] [expr {$top - 1.0}] [expr {$x + 0.2}] $top [expr {$net in $ports}]
     }
 }
 
-# Metal4 run from x y to a column, over the rows
-proc link {net x y} {
-    hwire metal4 $y $x $::column($net) 1.0
-    via3 $::column($net) $y
-    lappend ::column_ys($net) $y
+proc end_cell {} {
+    wire_cell
+    draw_columns
+    select top cell
+    gds write build/layout/$::cell_name.gds
 }
 
 proc stack {x y} {
     via1 $x $y
     via2 $x $y
     via3 $x $y
-}
-
-proc ring_link4 {prefix net} {
-    lassign $::ring_box($prefix) x1 y1 x2 y2
-    set x [expr {$x2 + $::ring_width / 2.0}]
-    set y [expr {$y2 + $::ring_width / 2.0}]
-    stack $x $y
-    link $net $x $y
-}
-
-proc column_pin {net {port 1}} {
-    set x $::column($net)
-    set top [column_top $net]
-    pin $net metal3 [expr {$x - 0.2}] [expr {$top - 1.0}] [expr {$x + 0.2}] $top $port
 }
 
 # MIM UNITS AND POLY RESISTORS
@@ -548,7 +933,13 @@ proc mim_top {name net} {
 
 proc mim_bottom {name net} {
     lassign $::mim($name) x y w l
-    link $net [expr {$x + $w + 1.6}] [expr {$y + ($l + 0.4) / 2.0}]
+    set y_link [line_y $net]
+    if {$y_link eq {}} {
+        set y_link [expr {$y + ($l + 0.4) / 2.0}]
+    } elseif {$y_link < $y + 1.0 || $y_link > $y + $l - 0.6} {
+        error "$name: line $net misses the bottom plate's edge"
+    }
+    link $net [expr {$x + $w + 1.6}] $y_link
 }
 
 proc resistor {name size x y} {
@@ -566,246 +957,111 @@ proc resistor {name size x y} {
 proc resistor_end {name side net} {
     lassign $::resistor($name) x y l
     set y_end [expr {$y + $side * ($l / 2.0 + 1.0)}]
+    set y_line [line_y $net]
+    if {$y_line ne {} && abs($y_line - $y_end) > 0.005} {error "$name: end off the line $net"}
     stack $x $y_end
     link $net $x $y_end
 }
 
-# Rows stand right of x_left and start at the current y_cursor
-proc rows_right {x_left rows} {
-    set widest 0
-    foreach row $rows {
-        set widest [expr {max($widest, [lindex [row_span $::row_kinds($row) $::pattern($row)] 0])}]
-    }
-    return [expr {$x_left + $::ring_width + 0.6 + 2 * $::ring_gap + $widest}]
-}
-
 # ERROR AMPLIFIER
-cellname rename (UNNAMED) ldo_error_amp
-load ldo_error_amp
-set y_cursor 0.0
-
-set tail [place_row p $row_kinds(tail) tail 0 $pattern(tail)]
-set input [place_row p $row_kinds(pair) pair 0 $pattern(pair)]
-set mirror [place_row n $row_kinds(load) load 0 $pattern(load)]
-columns 2.6 {vin vss vref fb gate nbias boost mirror}
-
-# tail, three bias units as two generated units of one finger
-sd [of $tail T] 0 -0.6 vss
-sd [of $tail T] 1 0.6 boost
-gt [of $tail T] 1 nbias
-ring_link tail vss
-
-# input pair, fb on the diode side
-sd [of $input {A B}] 0 -1.2 boost
-sd [of $input A] 1 0 mirror
-sd [of $input B] 1 1.2 gate
-gt [of $input A] 1 fb
-gt [of $input B] -1 vref
-ring_link pair vss
-
-# load mirror, XM3 diode-connected
-sd [of $mirror {A B}] 0 -0.6 vin
-sd [of $mirror A] 1 0 mirror
-sd [of $mirror B] 1 0.6 gate
-gt [of $mirror {A B}] 1 mirror
-ring_link load vin
-
-draw_columns
-foreach net {vin vss vref fb gate nbias boost} {
-    column_pin $net
-}
-
-select top cell
-gds write build/layout/ldo_error_amp.gds
+begin_cell ldo_error_amp
+place_rows 0.0 0.0
+end_cell
 
 # PASS COMPENSATION
-cellname create ldo_pass_comp
-load ldo_pass_comp
+begin_cell ldo_pass_comp
 
 # C_c, equal MIM units with top plates on gate
 # The generator leaves the units of an array unconnected whatever bconnect and tconnect
 # say, so bottom plates are bridged in metal3 and top plates joined by metal4 tabs to a
 # bar above each row. Its outline is 1.86 um wider than w, with the top plate 0.395 um in
 # from the left edge and 1.855 um from the right, where the bottom plate's own via strip sits.
-lassign $cc_unit cc_w cc_l
-set cc_unit_width [expr {$cc_w + 1.86}]
-set cc_pitch [expr {$cc_unit_width + 1.2}]
-set cc_top [expr {$cc_l + 0.4}]
-set cc_row_pitch [expr {$cc_top + 4.0}]
-set cc_width [expr {[tcl::mathfunc::max {*}$cc_rows] * $cc_pitch - 1.2}]
-set x_link [expr {$cc_width + 1.5}]
-set tab [expr {min(5.0, $cc_w / 4.0)}]
-set index 0
-foreach count $cc_rows {
-    set y0 [expr {$index * $cc_row_pitch}]
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc$index w $cc_w l $cc_l nx $count ny 1
-    select cell cc$index
-    move to 0um ${y0}um
-    select clear
-    set y_bar [expr {$y0 + $cc_top + 1.3}]
-    for {set k 0} {$k < $count} {incr k} {
-        set ux1 [expr {$k * $cc_pitch}]
-        set plate_x [expr {$ux1 + ($cc_unit_width + 0.395 - 1.855) / 2.0}]
-        rect metal4 [expr {$plate_x - $tab}] [expr {$y0 + $cc_top - 1.5}] [expr {$plate_x + $tab}] $y_bar
-        if {$k == 0} {
-            set bar_x1 [expr {$plate_x - $tab}]
-        } else {
-            rect metal3 [expr {$ux1 - 1.2}] $y0 $ux1 [expr {$y0 + $cc_top}]
+proc cc_array {} {
+    lassign $::cc_unit cc_w cc_l
+    set unit_width [expr {$cc_w + 1.86}]
+    set pitch [expr {$unit_width + 1.2}]
+    set top [expr {$cc_l + 0.4}]
+    set row_pitch [expr {$top + 4.0}]
+    set ::cc_width [expr {[tcl::mathfunc::max {*}$::cc_rows] * $pitch - 1.2}]
+    set ::x_link [expr {$::cc_width + 1.5}]
+    set tab [expr {min(5.0, $cc_w / 4.0)}]
+    set index 0
+    foreach count $::cc_rows {
+        set y0 [expr {$index * $row_pitch}]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc$index w $cc_w l $cc_l nx $count ny 1
+        select cell cc$index
+        move to 0um ${y0}um
+        select clear
+        set y_bar [expr {$y0 + $top + 1.3}]
+        for {set k 0} {$k < $count} {incr k} {
+            set ux1 [expr {$k * $pitch}]
+            set plate_x [expr {$ux1 + ($unit_width + 0.395 - 1.855) / 2.0}]
+            rect metal4 [expr {$plate_x - $tab}] [expr {$y0 + $top - 1.5}] [expr {$plate_x + $tab}] $y_bar
+            if {$k == 0} {
+                set bar_x1 [expr {$plate_x - $tab}]
+            } else {
+                rect metal3 [expr {$ux1 - 1.2}] $y0 $ux1 [expr {$y0 + $top}]
+            }
         }
+        hwire metal4 [expr {$y_bar - 0.5}] $bar_x1 $::x_link 1.0
+        if {$index > 0} {
+            rect metal3 0 [expr {$y0 - 4.0}] 2.0 $y0
+        }
+        incr index
     }
-    hwire metal4 [expr {$y_bar - 0.5}] $bar_x1 $x_link 1.0
-    if {$index > 0} {
-        rect metal3 0 [expr {$y0 - 4.0}] 2.0 $y0
+    vwire metal4 [expr {$::x_link - 0.5}] 2.0 [expr {$y_bar - 0.5}] 1.0
+}
+
+# C_c's two links run along the bottom edge, under the rows
+proc cc_end {terminal net} {
+    if {$terminal eq "top"} {
+        link $net [expr {$::x_link - 1.0}] 2.5
+    } else {
+        run_to $net 1.0 [expr {$::cc_width - 2.0}] metal3 1.0
     }
-    incr index
 }
-vwire metal4 [expr {$x_link - 0.5}] 2.0 [expr {$y_bar - 0.5}] 1.0
 
-# Rows stand right of C_c and above its two links, which run along the bottom edge
-set y_gate_link 2.5
-set y_vout_link 1.0
-set y_cursor 3.0
-set widest 0
-foreach row {sink pull_down clamp refn source pull_up refp} {
-    set widest [expr {max($widest, [lindex [row_span $row_kinds($row) $pattern($row)] 0])}]
+# The two generic poly source resistors side by side in a ring of their own at the
+# current height; each end's via sits at its own height so their tracks pass each other
+proc source_resistors {} {
+    lassign $::resistor_size(pd_limit) rpd_w rpd_l
+    lassign $::resistor_size(src_limit) rsrc_w rsrc_l
+    set half [expr {max($rpd_l, $rsrc_l) / 2.0 + 2.15}]
+    set y [expr {$::y_cursor + $::row_space + $half + $::ring_gap + $::ring_width}]
+    set ::y_cursor [expr {$y + $half + $::ring_gap + $::ring_width}]
+    set x_rsrc [expr {$::rows_right - 2.0 - $rsrc_w / 2.0}]
+    set x_rpd [expr {$x_rsrc - 6.0}]
+    foreach {name x w l end} [list rpd $x_rpd $rpd_w $rpd_l 1.625 rsrc $x_rsrc $rsrc_w $rsrc_l 0.625] {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        move to [expr {$x - ($bx2 - $bx1) / 2.0}]um [expr {$y - ($by2 - $by1) / 2.0}]um
+        select clear
+        set ::poly($name) [list $x $y [expr {$l / 2.0 + $end}]]
+    }
+    set ::ring_box(resistors) [list [expr {$x_rpd - $rpd_w / 2.0 - $::ring_gap - 1.0}] \
+        [expr {$y - $half - $::ring_gap}] [expr {$x_rsrc + $rsrc_w / 2.0 + $::ring_gap + 1.0}] \
+        [expr {$y + $half + $::ring_gap}]]
+    ring p {*}$::ring_box(resistors)
 }
-set rows_right [expr {$x_link + 2.0 + $ring_width + 0.6 + 2 * $ring_gap + $widest}]
-set sink [place_row p $row_kinds(sink) sink $rows_right $pattern(sink)]
-set pull_down [place_row p $row_kinds(pull_down) pull_down $rows_right $pattern(pull_down)]
 
-# the two poly source resistors, MN_PD's and MP_SRC's
-lassign $resistor_size(pd_limit) rpd_w rpd_l
-lassign $resistor_size(src_limit) rsrc_w rsrc_l
-set half [expr {max($rpd_l, $rsrc_l) / 2.0 + 2.15}]
-set y_res [expr {$y_cursor + $row_space + $half + $ring_gap + $ring_width}]
-set y_cursor [expr {$y_res + $half + $ring_gap + $ring_width}]
-set x_rsrc [expr {$rows_right - 2.0 - $rsrc_w / 2.0}]
-set x_rpd [expr {$x_rsrc - 6.0}]
-foreach {name x w l} [list rpd $x_rpd $rpd_w $rpd_l rsrc $x_rsrc $rsrc_w $rsrc_l] {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
-    select cell $name
-    lassign [box values] bx1 by1 bx2 by2
-    move to [expr {$x - ($bx2 - $bx1) / 2.0}]um [expr {$y_res - ($by2 - $by1) / 2.0}]um
-    select clear
+proc poly_end {name side net} {
+    lassign $::poly($name) x y end
+    set y_end [expr {$y + $side * $end}]
+    via1 $x $y_end
+    run_to $net $y_end $x
 }
-set rx1 [expr {$x_rpd - $rpd_w / 2.0 - $ring_gap - 1.0}]
-set rx2 [expr {$x_rsrc + $rsrc_w / 2.0 + $ring_gap + 1.0}]
-set ry1 [expr {$y_res - $half - $ring_gap}]
-set ry2 [expr {$y_res + $half + $ring_gap}]
-ring p $rx1 $ry1 $rx2 $ry2
-set ring_box(resistors) [list $rx1 $ry1 $rx2 $ry2]
-set end_near [expr {$rpd_l / 2.0 + 0.625}]
-set end_far [expr {$rpd_l / 2.0 + 1.625}]
 
-set clamp [place_row p $row_kinds(clamp) clamp $rows_right $pattern(clamp)]
-set refn [place_row p $row_kinds(refn) refn $rows_right $pattern(refn)]
-set source [place_row n $row_kinds(source) source $rows_right $pattern(source)]
-set pull_up [place_row n $row_kinds(pull_up) pull_up $rows_right $pattern(pull_up)]
-set refp [place_row n $row_kinds(refp) refp $rows_right $pattern(refp)]
-
-columns [expr {$rows_right + $ring_width + 0.6 + 1.5}] \
-    {vout gate vin vss drv_pd drv_src drv_sk drv_ch nbias pbias pd_src src_src pullup vclamp replica}
-
-# Miller capacitor links
-hwire metal4 $y_gate_link [expr {$x_link - 1.0}] $column(gate) 1.0
-via3 $column(gate) $y_gate_link
-lappend column_ys(gate) $y_gate_link
-hwire metal3 $y_vout_link [expr {$cc_width - 2.0}] $column(vout) 1.0
-lappend column_ys(vout) $y_vout_link
-
-# MN_SK
-sd [of $sink K] 0 -0.6 vss
-sd [of $sink K] 1 0.6 vout
-gt [of $sink K] 1 drv_sk
-ring_link sink vss
-
-# MN_PD
-sd [of $pull_down P] 0 -0.6 pd_src
-sd [of $pull_down P] 1 0.6 gate
-gt [of $pull_down P] 1 drv_pd
-ring_link pull_down vss
-
-# source resistors
-via1 $x_rpd [expr {$y_res + $end_far}]
-run_to pd_src [expr {$y_res + $end_far}] $x_rpd
-via1 $x_rsrc [expr {$y_res + $end_near}]
-run_to src_src [expr {$y_res + $end_near}] $x_rsrc
-via1 $x_rsrc [expr {$y_res - $end_near}]
-run_to vin [expr {$y_res - $end_near}] $x_rsrc
-via1 $x_rpd [expr {$y_res - $end_far}]
-via1 [expr {$rx1 - $ring_width / 2.0}] [expr {$y_res - $end_far}]
-hwire metal2 [expr {$y_res - $end_far}] [expr {$rx1 - $ring_width / 2.0}] $x_rpd
-ring_link resistors vss
-
-# native clamp MN_CL and its diode
-sd [of $clamp C] 0 -0.6 gate
-sd [of $clamp C] 1 0 pullup
-sd [of $clamp M] 0 0.6 replica
-diode_tie [of $clamp M]
-gt [of $clamp {C M}] 1 vclamp
-ring_link clamp vss
-
-# clamp reference, NMOS bias
-sd [of $refn R] 0 -0.6 vss
-sd [of $refn R] 1 0.6 replica
-gt [of $refn R] 1 nbias
-ring_link refn vss
-
-# MP_SRC and its master
-sd [of $source S] 0 -0.6 src_src
-sd [of $source S] 1 0 vout
-sd [of $source M] 0 0.6 vin
-diode_tie [of $source M]
-gt [of $source {S M}] 1 drv_src
-ring_link source vin
-
-# MP_CH, its master and the bleed
-set bleed [of $pull_up L]
-lassign $unit($bleed) bleed_x bleed_y
-set bleed_drain [lindex [strips $bleed 0] 0]
-set bleed_source [lindex [strips $bleed 1] 0]
-sd [of $pull_up {C M}] 0 -0.6 vin
-sd [of $pull_up C] 1 0.6 pullup
-diode_tie [of $pull_up M]
-gt [of $pull_up {C M}] 1 drv_ch
-via1 $bleed_source $bleed_y
-vwire metal2 $bleed_source $bleed_y [expr {$bleed_y - 0.6}]
-hwire metal2 [expr {$bleed_y - 0.6}] $bleed_source [lindex [strips [lindex [of $pull_up C] 0] 0] 0]
-via1 $bleed_drain $bleed_y
-set y_gates [gate_row [lindex [of $pull_up C] 0] 1]
-vwire metal2 $bleed_drain $bleed_y $y_gates
-hwire metal2 $y_gates $bleed_drain [lindex [gates [lindex [of $pull_up C] 0]] 0]
-set y_pad [gate_bar $bleed -1]
-via1 $bleed_x $y_pad x
-vwire metal2 $bleed_x $y_pad [expr {$bleed_y - 1.9}]
-run_to pbias [expr {$bleed_y - 1.9}] $bleed_x
-ring_link pull_up vin
-
-# clamp reference, PMOS replica and clamp bias
-sd [of $refp {R B}] 0 -0.6 vin
-sd [of $refp R] 1 0 replica
-sd [of $refp B] 1 0.6 vclamp
-gt [of $refp R] 1 replica
-gt [of $refp B] -1 pbias
-ring_link refp vin
-
-draw_columns
-foreach net {vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias} {
-    column_pin $net
-}
-column_pin pd_src 0
-column_pin src_src 0
-
-select top cell
-gds write build/layout/ldo_pass_comp.gds
+cc_array
+place_rows [expr {$x_link + 2.0}] 3.0
+end_cell
 
 # DISCHARGE SENSOR
-cellname create ldo_discharge_sensor
-load ldo_discharge_sensor
+begin_cell ldo_discharge_sensor
 
-# C_F below C_HOLD, R_F and R_DZ beside them
+# C_F below C_HOLD, R_F and R_DZ beside them; the rows start at the foot of their ring
 lassign $mim_size(discharge_couple) couple_w couple_l
 lassign $mim_size(discharge_hold) hold_w hold_l
 set hold_y [expr {$couple_l + 0.4 + 4.0}]
@@ -813,176 +1069,26 @@ mim couple $mim_size(discharge_couple) 0 0
 mim hold $mim_size(discharge_hold) 0 $hold_y
 set caps_right [expr {max($couple_w, $hold_w) + 1.86}]
 set y_res [expr {($hold_y + $hold_l + 0.4) / 2.0}]
-
 set x_filter [expr {$caps_right + 3.0 + $ring_width + 1.5}]
 set x_zone [expr {$x_filter + 3.0}]
-resistor filter $high_po_size(discharge_filter) $x_filter $y_res
 resistor zone $high_po_size(discharge_dead_zone) $x_zone $y_res
 set half [expr {max([lindex $high_po_size(discharge_filter) 1], [lindex $high_po_size(discharge_dead_zone) 1]) / 2.0 + 2.15}]
 set ring_box(resistors) [list [expr {$x_filter - 1.5}] [expr {$y_res - $half - $ring_gap}] \
     [expr {$x_zone + 1.5}] [expr {$y_res + $half + $ring_gap}]]
 ring p {*}$ring_box(resistors)
 
-# Rows in signal order, so that slope, drv_pd, level and mirror each climb a short column.
-# drv_pd is the most sensitive node (about 0.4 mV of undershoot for each fF of wiring at
-# tt), so its devices sit at the column end of their rows and its column comes first.
-set rows {discharge_slope discharge_nbias discharge_pull discharge_hold discharge_level
-    discharge_copies discharge_mirror discharge_pair discharge_tail discharge_adapt
-    discharge_zone discharge_enable discharge_rest}
-set rows_right [rows_right [expr {$x_zone + 1.5 + $ring_width + 3.0}] $rows]
-set y_cursor [expr {$y_res - $half - $ring_gap - $ring_width - $row_space}]
-foreach row $rows {
-    set placed($row) [place_row [expr {[string match *_pair $row] || $row in {discharge_slope discharge_tail discharge_adapt discharge_enable} ? "n" : "p"}] \
-        $row_kinds($row) $row $rows_right $pattern($row)]
-}
+place_rows [expr {$x_zone + 1.5 + $ring_width + 3.0}] \
+    [expr {$y_res - $half - $ring_gap - $ring_width - $row_space}]
 
-columns [expr {$rows_right + $ring_width + 0.6 + 1.5}] \
-    {drv_pd vss slope vout vin level nbias mirror pbias tail fb vref_dz vref slope_bias enb_h boost drv_src enabled tail_on adapt share hold rest}
-
-# slope stage capacitors and resistors
-mim_top couple vout
-mim_bottom couple slope
-mim_top hold slope_bias
-mim_bottom hold vin
-resistor_end filter -1 slope
-resistor_end filter 1 slope_bias
-resistor_end zone 1 vref
-resistor_end zone -1 vref_dz
-ring_link4 resistors vss
-
-# current comparison mirror, XM3 diode-connected, vss between its two drains
-set row $placed(discharge_mirror)
-sd [of $row {A B}] 0 0 vss
-sd [of $row A] 1 -0.6 mirror
-sd [of $row B] 1 0.6 level
-gt [of $row {A B}] 1 mirror
-ring_link discharge_mirror vss
-
-# pull-down master XM5, its enable pull-down XM6 and the enable inverter's NMOS
-set row $placed(discharge_pull)
-sd [of $row {P E N}] 0 -0.6 vss
-sd [of $row E] 1 0.6 drv_pd
-sd [of $row N] 1 0 enabled
-diode_tie [of $row P]
-gt [of $row P] 1 drv_pd
-gt [of $row {E N}] -1 enb_h
-ring_link discharge_pull vss
-
-# level diode XM7 with XM8, source drive XM19 and level share XM25
-set row $placed(discharge_level)
-sd [of $row {E L S H}] 0 -0.75 vss
-sd [of $row E] 1 0.25 level
-sd [of $row S] 1 -0.25 drv_src
-sd [of $row H] 1 0.75 share
-diode_tie [of $row L]
-gt [of $row {L S H}] 1 level
-gt [of $row E] -1 enb_h
-ring_link discharge_level vss
-
-# adaptive tail sink XM15 and boost XM18
-set row $placed(discharge_copies)
-sd [of $row {A B}] 0 -0.6 vss
-sd [of $row A] 1 0 adapt
-sd [of $row B] 1 0.6 boost
-gt [of $row {A B}] 1 level
-ring_link discharge_copies vss
-
-# slope cancel and slope diode bias
-set row $placed(discharge_nbias)
-sd [of $row {C B}] 0 -0.6 vss
-sd [of $row C] 1 0.6 drv_pd
-sd [of $row B] 1 0 slope_bias
-gt [of $row {C B}] 1 nbias
-ring_link discharge_nbias vss
-
-# dead-zone sink and the 2.5 uA share limit XM26
-set row $placed(discharge_zone)
-sd [of $row Z] 0 -0.75 vss
-sd [of $row Z] 1 -0.25 vref_dz
-sd [of $row S] 1 0.25 slope_bias
-sd [of $row S] 0 0.75 share
-gt [of $row {Z S}] 1 nbias
-ring_link discharge_zone vss
-
-# rest clamp diode XM22
-set row $placed(discharge_rest)
-sd [of $row R] 0 -0.6 vss
-sd [of $row R] 1 0.6 rest
-gt [of $row R] 1 rest
-ring_link discharge_rest vss
-
-# rest clamp followers XM23 and XM24 with the hold diode XM21
-set row $placed(discharge_hold)
-sd [of $row H] 0 -0.75 rest
-sd [of $row {P L}] 0 -0.25 vin
-sd [of $row L] 1 0.25 level
-sd [of $row P] 1 0.75 drv_pd
-diode_tie [of $row H]
-gt [of $row {H P L}] 1 hold
-ring_link discharge_hold vss
-
-# input pair in a well of its own on tail, vref_dz on the XM1 side
-set row $placed(discharge_pair)
-sd [of $row {A B}] 0 -1.2 tail
-sd [of $row A] 1 0 mirror
-sd [of $row B] 1 1.2 level
-gt [of $row A] 1 vref_dz
-gt [of $row B] -1 fb
-ring_link discharge_pair tail
-
-# slope diode MP_DIODE among the units of MP_SLOPE
-set row $placed(discharge_slope)
-sd [of $row {A S}] 0 -1.2 vin
-sd [of $row A] 1 0 slope_bias
-sd [of $row S] 1 1.2 drv_pd
-gt [of $row A] 1 slope_bias
-gt [of $row S] -1 slope
-ring_link discharge_slope vin
-
-# standby tail and its enable switch XM14
-set row $placed(discharge_tail)
-sd [of $row T] 0 -0.6 vin
-sd [of $row T] 1 0 tail_on
-sd [of $row W] 0 0 tail_on
-sd [of $row W] 1 0.6 tail
-gt [of $row T] 1 pbias
-gt [of $row W] -1 enb_h
-ring_link discharge_tail vin
-
-# adaptive tail mirror and the rest clamp bias XM20
-set row $placed(discharge_adapt)
-sd [of $row {A B H X}] 0 -0.6 vin
-sd [of $row B] 1 0.6 tail
-sd [of $row H] 1 0 hold
-sd [of $row X] 1 1.2 drv_pd
-diode_tie [of $row A]
-gt [of $row {A B X}] 1 adapt
-gt [of $row H] -1 pbias
-ring_link discharge_adapt vin
-
-# enable inverter's PMOS and the slope park switch
-set row $placed(discharge_enable)
-sd [of $row {E P}] 0 -0.6 vin
-sd [of $row E] 1 0.6 enabled
-sd [of $row P] 1 0 slope_bias
-gt [of $row E] 1 enb_h
-gt [of $row P] -1 enabled
-ring_link discharge_enable vin
-
-draw_columns
-foreach net {vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src} {
-    column_pin $net
-}
-foreach net {slope slope_bias vref_dz enabled mirror level tail tail_on adapt share hold rest} {
-    column_pin $net 0
-}
-
-select top cell
-gds write build/layout/ldo_discharge_sensor.gds
+# R_F's lower end stands on the slope line, MP_SLOPE's gate line, which meets C_F's edge
+set first [lindex $placed(discharge_slope) 0]
+set y_line [expr {[lindex $unit($first) 1] + $row_half($first) - 0.165}]
+resistor filter $high_po_size(discharge_filter) $x_filter \
+    [expr {$y_line + [lindex $high_po_size(discharge_filter) 1] / 2.0 + 1.0}]
+end_cell
 
 # CHARGE SENSOR
-cellname create ldo_charge_sensor
-load ldo_charge_sensor
+begin_cell ldo_charge_sensor
 
 # C_F with R_DZ beside it
 lassign $mim_size(charge_couple) couple_w couple_l
@@ -995,126 +1101,8 @@ set ring_box(resistors) [list [expr {$x_zone - 1.5}] [expr {$y_res - $half - $ri
     [expr {$x_zone + 1.5}] [expr {$y_res + $half + $ring_gap}]]
 ring p {*}$ring_box(resistors)
 
-# Rows in signal order, so that slope, drv_ch, drv_sk and mirror each climb a short column
-set rows {charge_slope charge_follower charge_bias charge_output charge_copies charge_mirror
-    charge_pair charge_switch charge_hold_bias charge_hold charge_rest}
-set rows_right [rows_right [expr {$x_zone + 1.5 + $ring_width + 3.0}] $rows]
-set y_cursor [expr {$y_res - $half - $ring_gap - $ring_width - $row_space}]
-foreach row $rows {
-    set placed($row) [place_row [expr {[string match *_pair $row] || $row in {charge_bias charge_switch charge_rest charge_hold charge_follower} ? "n" : "p"}] \
-        $row_kinds($row) $row $rows_right $pattern($row)]
-}
-
-columns [expr {$rows_right + $ring_width + 0.6 + 1.5}] \
-    {drv_ch vss slope vout vin drv_sk nbias mirror pbias tail fb ref_dz vref enb_h boost tail_on adapt rest_ch hold_ch}
-
-# slope stage capacitor and dead-zone resistor
-mim_top couple vout
-mim_bottom couple slope
-resistor_end zone 1 vref
-resistor_end zone -1 ref_dz
-ring_link4 resistors vss
-
-# current comparison mirror, XM3 diode-connected, vss between its two drains
-set row $placed(charge_mirror)
-sd [of $row {A B}] 0 0 vss
-sd [of $row A] 1 -0.6 mirror
-sd [of $row B] 1 0.6 drv_sk
-gt [of $row {A B}] 1 mirror
-ring_link charge_mirror vss
-
-# output diode XM5, its enable pull-down XM6 and the weak drv_ch copy XM17
-set row $placed(charge_output)
-sd [of $row {E O W}] 0 -0.6 vss
-sd [of $row E] 1 0.6 drv_sk
-sd [of $row W] 1 0 drv_ch
-diode_tie [of $row O]
-gt [of $row {O W}] 1 drv_sk
-gt [of $row E] -1 enb_h
-ring_link charge_output vss
-
-# adaptive tail sink XM13 and boost XM16
-set row $placed(charge_copies)
-sd [of $row {A B}] 0 -0.6 vss
-sd [of $row A] 1 0 adapt
-sd [of $row B] 1 0.6 boost
-gt [of $row {A B}] 1 drv_sk
-ring_link charge_copies vss
-
-# slope diode among the units of its copy, drv_ch kept away from slope
-set row $placed(charge_slope)
-sd [of $row {S O}] 0 0 vss
-sd [of $row S] 1 1.2 slope
-sd [of $row O] 1 -1.2 drv_ch
-gt [of $row {S O}] 1 slope
-ring_link charge_slope vss
-
-# hold_ch bias
-set row $placed(charge_hold_bias)
-sd [of $row B] 0 -0.6 vss
-sd [of $row B] 1 0.6 hold_ch
-gt [of $row B] 1 nbias
-ring_link charge_hold_bias vss
-
-# input pair in a well of its own on tail, ref_dz on the XM2 side
-set row $placed(charge_pair)
-sd [of $row {A B}] 0 -1.2 tail
-sd [of $row A] 1 0 mirror
-sd [of $row B] 1 1.2 drv_sk
-gt [of $row A] 1 fb
-gt [of $row B] -1 ref_dz
-ring_link charge_pair tail
-
-# pbias units: dead-zone source, standby tail, slope bias, and the rest source at the column end
-set row $placed(charge_bias)
-sd [of $row {T B R Z}] 0 0 vin
-sd [of $row T] 1 1.2 tail_on
-sd [of $row B] 1 -0.6 slope
-sd [of $row R] 1 0.6 drv_ch
-sd [of $row Z] 1 -1.2 ref_dz
-gt [of $row {T B R Z}] 1 pbias
-ring_link charge_bias vin
-
-# tail enable switch XM12 and the adaptive tail mirror
-set row $placed(charge_switch)
-sd [of $row W] 0 0 tail_on
-sd [of $row {W C}] 1 0.6 tail
-sd [of $row {A C}] 0 -0.6 vin
-diode_tie [of $row A]
-gt [of $row {A C}] 1 adapt
-gt [of $row W] -1 enb_h
-ring_link charge_switch vin
-
-# drv_ch rest diode XMHR
-set row $placed(charge_rest)
-sd [of $row R] 0 -0.6 vin
-sd [of $row R] 1 0.6 rest_ch
-gt [of $row R] 1 rest_ch
-ring_link charge_rest vin
-
-# hold diode XMHD in a well on rest_ch
-set row $placed(charge_hold)
-sd [of $row H] 0 -0.6 rest_ch
-diode_tie [of $row H]
-gt [of $row H] 1 hold_ch
-ring_link charge_hold rest_ch
-
-# drv_ch follower XMHF, alone in a small well on drv_ch to keep the well off drv_ch's load
-set row $placed(charge_follower)
-sd [of $row F] 0 -0.6 drv_ch
-sd [of $row F] 1 0.6 vss
-gt [of $row F] 1 hold_ch
-ring_link charge_follower drv_ch
-
-draw_columns
-foreach net {vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch} {
-    column_pin $net
-}
-foreach net {slope ref_dz mirror tail tail_on adapt rest_ch hold_ch} {
-    column_pin $net 0
-}
-
-select top cell
-gds write build/layout/ldo_charge_sensor.gds
+place_rows [expr {$x_zone + 1.5 + $ring_width + 3.0}] \
+    [expr {$y_res - $half - $ring_gap - $ring_width - $row_space}]
+end_cell
 
 quit -noprompt
