@@ -55,17 +55,19 @@ XM17 drv_ch drv_sk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.
 * C_f couples VOUT onto a diode that a pbias copy holds at 2 uA. A fast rise lifts the node
 * by most of its own size, so the mirror current grows e-fold for about 60 mV of rise and
 * pulls drv_ch down, and MP_CH pulls the gate up while VOUT climbs. A fall cuts the diode off.
+* The stage runs at three quarters of its first bias, which costs about 2 mV of overshoot and
+* pays for the discharge sensor's slope copy.
 XCF vout slope sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5  $ 1.4 pF
-XMSB slope pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, 2 uA
-XMSD slope slope vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ mirror ratio 3
-XMSO drv_ch slope vss vss sky130_fd_pr__nfet_g5v0d10v5 w=54 l=1 nf=4 ad=15.66 as=15.66 pd=108.58 ps=108.58
+XMSB slope pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three quarters of a unit, 1.5 uA
+XMSD slope slope vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13.5 l=1 nf=3 ad=2.61 as=2.61 pd=20.32 ps=20.32  $ mirror ratio 3
+XMSO drv_ch slope vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40.5 l=1 nf=9 ad=6.53 as=7.83 pd=47.9 ps=56.9
 
 * DRV_CH REST CLAMP
-* The source gives about 10 uA against the mirror's 8 uA at rest, and the PMOS follower
+* The source gives about 7.5 uA against the mirror's 6 uA at rest, and the PMOS follower
 * takes the difference and holds drv_ch where MP_CH carries about 0.2 uA. Deeper would
 * slow a firing, and shallower moves VOUT by about 20 mV for each uA on the gate at rest.
-* The 2 uA margin also covers mismatch and drain-voltage error between mirror and source.
-XMSR drv_ch pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 6 units, 12 uA
+* The 1.5 uA margin also covers mismatch and drain-voltage error between mirror and source.
+XMSR drv_ch pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 4.5 units, 9 uA
 XMHR rest_ch rest_ch vin vin sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 120 x the MP_CH master
 XMHD hold_ch hold_ch rest_ch rest_ch sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHB hold_ch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ quarter unit, 0.5 uA

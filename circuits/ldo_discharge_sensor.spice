@@ -1,7 +1,7 @@
-.subckt ldo_discharge_sensor vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src
+.subckt ldo_discharge_sensor vin vss vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src
 
 * SLOPE STAGE
-* C_f couples a falling VOUT onto the gate of the slope copy, which feeds drv_pd. The copy's DC gate
+* C_f couples a falling VOUT onto the gate of the slope copy, which feeds the driver's input pd_in. The copy's DC gate
 * comes through R_f from a diode held by C_hold, so R_f carries no DC and the coupling fades in
 * about 10 ns. A rising VOUT only turns the copy off, so a load-off edge never drives MN_PD.
 XC_F vout slope sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
@@ -9,7 +9,7 @@ XR_F slope slope_bias vss sky130_fd_pr__res_high_po_0p69 l=9.4  $ 5 kohm
 XC_HOLD slope_bias vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 XMP_DIODE slope_bias slope_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ three quarters of an nbias unit, 1.5 uA
-XMP_SLOPE drv_pd slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 nf=4 ad=8.7 as=8.7 pd=58.32 ps=58.32  $ 3 x the diode, 4.5 uA at rest
+XMP_SLOPE pd_in slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=100.64 ps=120.64  $ 6 x the diode, 9 to 11 uA at rest
 
 * SLOPE STAGE PARK
 * In power-down slope_bias is pulled to VIN, and after EN the diode bias takes about 1.5 us to bring
@@ -20,14 +20,36 @@ XMN_ENABLED enabled enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SLOPE STAGE REST CANCEL
-* Sinks 1.7 x the copy's rest current, so MN_PD stays off at rest. The copy runs high with its
-* drain near 0.5 V, most at ff_hot, and a smaller surplus let MN_PD fire twice on the partial
-* steps there. The rest clamp supplies the difference.
-XMN_CANCEL drv_pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.8 l=2 m=2 ad=1.1 as=1.1 pd=8.38 ps=8.38
+* Sinks 14 uA, 1.3 x the copy's rest current at ff_hot where the copy runs highest (3.3 V
+* across it), and 1.45 x at ss_hot. The rest clamp supplies the difference. Every 10% of
+* surplus costs 3.4 mV of output fall before pd_in moves, which is why it is no larger.
+XMN_CANCEL pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 m=3 ad=1.36 as=1.36 pd=10.18 ps=10.18
 
-* GATE PULL-DOWN MASTER
-XM5 drv_pd drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MN_PD is 14 x this
-XM6 drv_pd enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GATE DRIVER
+* The copy lifts pd_in, a small node, instead of MN_PD's gate. Its current past the cancel
+* runs down a native diode on a 5 V diode, and the follower and master beside them repeat
+* that stack 8 times wider onto drv_pd. So MN_PD (56 x the 5 V diode) is a current mirror of
+* the stack, the follower lifts drv_pd with 8 x the copy's current and the master takes it
+* down as fast. The copy's own current bounds the pull-down, about 1.5 mA at 27 uA.
+XMA pd_in pd_in pd_mid vss sky130_fd_pr__nfet_05v0_nvt w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ l=1.2, less DIBL leak at ff_hot than 0.9
+XMB pd_mid pd_mid vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF vin pd_in drv_pd vss sky130_fd_pr__nfet_05v0_nvt w=16 l=1.2 nf=8 ad=2.32 as=2.9 pd=20.64 ps=24.64
+XM5 drv_pd drv_pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=10.32 ps=14.32  $ drv_pd master, MN_PD is 7 x this
+
+* DRIVER REST AND PARK
+* The sink holds drv_pd a follower's drop below pd_in, where MN_PD carries well under 1 uA at
+* ff_hot; the native leaks there with 3 V on its drain. enb_h parks both nodes at ground.
+XM31 drv_pd nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA
+XM6 pd_in enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6B drv_pd enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LEVEL PULL-DOWN MASTER
+* The wake's level drive keeps a current mirror of its own onto the gate (MN_LV), because
+* through the driver an offset of 10 mV would move the wake current by 7%. The small surplus
+* sink keeps MN_LV off at rest only.
+XM28 drv_lv drv_lv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ MN_LV is 14 x this
+XM29 drv_lv enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM30 drv_lv nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ surplus, 0.5 uA
 
 * DEAD ZONE
 * The reference side of the pair sits I_dz R_dz below vref. The charge sensor sources the same
@@ -68,11 +90,11 @@ XM14 tail enb_h tail_on vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.
 XM15 adapt level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM16 adapt adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM17 tail adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* LEVEL DRIVE ONTO DRV_PD
-* A small copy of the adaptive tail, so only a level stage near its limit gets past the rest
-* cancel's surplus. It pulls the gate down while VOUT sits at the trip after a wake, where
-* the amplifier alone slewed it in microseconds and the wake missed 2 us at ss_cold.
-XM27 drv_pd adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LEVEL DRIVE ONTO DRV_LV
+* A copy of the adaptive tail, 1.5 x at 1.6 times the length. It pulls the gate down while
+* VOUT sits past the trip after a wake, where the amplifier alone slewed the gate from VIN
+* in 3 us at 0.1 mA. Twice the width put the wake peak at 1.964 V at ff_hot.
+XM27 drv_lv adapt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
 * AMPLIFIER BOOST
@@ -91,12 +113,12 @@ XM26 slope_bias nbias share vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 a
 XM19 drv_src level vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * REST CLAMP
-* level and drv_pd rest just below conduction instead of at ground, so a firing only charges
+* level and pd_in rest just below conduction instead of at ground, so a firing only charges
 * them over the last part of their swing. The followers carry the pair's rest deficit and the
 * slope cancel's surplus.
 XM20 hold pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=4 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XM21 hold hold rest vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM22 rest rest vss vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XM23 vin hold level vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM24 vin hold drv_pd vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM24 vin hold pd_in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ldo_discharge_sensor

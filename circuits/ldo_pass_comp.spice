@@ -1,16 +1,24 @@
-.subckt ldo_pass_comp vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias
+.subckt ldo_pass_comp vin vss gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias
 
 * MILLER CAPACITOR
 * C_c of 8.06 pF as five equal 28.2 x 28.2 um units, as drawn
-XCC1 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XCC2 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XCC3 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XCC4 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
-XCC5 gate vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC1 cc_top vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC2 cc_top vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC3 cc_top vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC4 cc_top vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCC5 cc_top vout sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 
-* GATE PULL-DOWN
-* MN_PD, 14 x the slope stage's master, 1 to 1.5 mA on the full load-on edge
-XMPD gate drv_pd pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ZERO RESISTOR
+* R_z lets the gate move on C_gs alone for the first R_z C_c, about 5 ns, so the sensors' gate
+* current is not spent on C_c. 600 ohm keeps one firing an edge at ff_hot, where 300 ohm
+* fired twice on the partial steps and 1 kohm rings after the full step.
+XRZ gate cc_top vss sky130_fd_pr__res_high_po_5p73 l=9.3  $ 600 ohm
+
+* GATE PULL-DOWNS
+* MN_PD is 28 units, because behind the driver its gate no longer loads the slope copy.
+* MN_LV, 14 x the level drive's master, carries the wake's level current on its own.
+XMPD gate drv_pd pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLV gate drv_lv pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SOURCE
 * MP_SRC puts the discharge sensor's current straight onto VOUT, 50 x its master

@@ -6,10 +6,10 @@ XBIAS vin vss ibias en_h enb_h nbias pbias ldo_bias
 * REGULATION LOOP
 * fb_div and fb are one net in the macro; loop_ac opens the loop between them
 XAMP vin vss vref fb gate nbias boost ldo_error_amp
-XDIS vin vss vref fb vout_dis nbias pbias enb_h drv_pd boost drv_src ldo_discharge_sensor
+XDIS vin vss vref fb vout_dis nbias pbias enb_h drv_pd drv_lv boost drv_src ldo_discharge_sensor
 XCHG vin vss vref fb vout_chg nbias pbias enb_h drv_sk boost drv_ch ldo_charge_sensor
 XPASS vin gate vout en_h ldo_pass
-XCOMP vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
+XCOMP vin vss gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_comp
 XDIV vout vss fb_div code_h4 code_h3 code_h2 code_h1 code_h0 codeb_h4 codeb_h3 codeb_h2 codeb_h1 codeb_h0 ldo_divider
 
 * WIRE LOADS BETWEEN CELLS
@@ -18,6 +18,7 @@ XCW_FB fb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCW_GATE gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCW_BOOST boost vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCW_PD drv_pd vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCW_LV drv_lv vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCW_SK drv_sk vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCW_CH drv_ch vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCW_SRC drv_src vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3

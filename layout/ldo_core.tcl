@@ -23,6 +23,7 @@ array set size {
     dummy_n05     {nfet_g5v0d10v5  2     0.5  1}
     dummy_p05     {pfet_g5v0d10v5  2     0.5  1}
     dummy_nvt     {nfet_05v0_nvt   2     0.9  1}
+    dummy_nvt_long {nfet_05v0_nvt  2     1.2  1}
     dummy_n2      {nfet_g5v0d10v5  2     2    1}
     dummy_p2      {pfet_g5v0d10v5  2     2    1}
 }
@@ -37,12 +38,18 @@ array set size {
     discharge_tail_switch   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_diode   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_copy    {pfet_g5v0d10v5  4     0.5  1}
-    discharge_level_drive   {pfet_g5v0d10v5  4     0.8  1}
+    discharge_level_drive   {pfet_g5v0d10v5  6     0.8  1}
     discharge_hold_bias     {pfet_g5v0d10v5  0.8   4    1}
     discharge_enable_p      {pfet_g5v0d10v5  1     0.5  1}
     discharge_park          {pfet_g5v0d10v5  2     0.5  1}
     discharge_enable_n      {nfet_g5v0d10v5  1     0.5  1}
-    discharge_pd_master     {nfet_g5v0d10v5  2     0.5  1}
+    discharge_pd_master     {nfet_g5v0d10v5  2     0.5  2}
+    discharge_lv_master     {nfet_g5v0d10v5  2     0.5  1}
+    discharge_stack_diode   {nfet_g5v0d10v5  1     0.5  1}
+    discharge_native_diode  {nfet_05v0_nvt   2     1.2  1}
+    discharge_native_follower {nfet_05v0_nvt 2     1.2  4}
+    discharge_driver_sink   {nfet_g5v0d10v5  2     2    1}
+    discharge_lv_surplus    {nfet_g5v0d10v5  1     4    1}
     discharge_pd_off        {nfet_g5v0d10v5  1     0.5  1}
     discharge_level_diode   {nfet_g5v0d10v5  2     0.5  1}
     discharge_level_off     {nfet_g5v0d10v5  1     0.5  1}
@@ -50,7 +57,7 @@ array set size {
     discharge_share         {nfet_g5v0d10v5  2     0.5  1}
     discharge_adapt_sink    {nfet_g5v0d10v5  1.5   0.5  1}
     discharge_boost         {nfet_g5v0d10v5  1.6   0.5  1}
-    discharge_cancel        {nfet_g5v0d10v5  3.8   2    1}
+    discharge_cancel        {nfet_g5v0d10v5  4.7   2    1}
     discharge_diode_bias    {nfet_g5v0d10v5  1.5   2    1}
     discharge_dead_zone     {nfet_g5v0d10v5  2     8    1}
     discharge_share_limit   {nfet_g5v0d10v5  2.5   2    1}
@@ -69,12 +76,12 @@ array set size {
     charge_pull_drive       {nfet_g5v0d10v5  0.42  6    1}
     charge_adapt_sink       {nfet_g5v0d10v5  1.5   0.5  1}
     charge_boost            {nfet_g5v0d10v5  1.6   0.5  1}
-    charge_slope_diode      {nfet_g5v0d10v5  9     1    2}
-    charge_slope_copy       {nfet_g5v0d10v5  6.75  1    2}
+    charge_slope_diode      {nfet_g5v0d10v5  4.5   1    3}
+    charge_slope_copy       {nfet_g5v0d10v5  4.5   1    3}
     charge_hold_bias        {nfet_g5v0d10v5  2     8    1}
     charge_tail             {pfet_g5v0d10v5  4     2    1}
-    charge_slope_bias       {pfet_g5v0d10v5  4     2    1}
-    charge_rest_source      {pfet_g5v0d10v5  4     2    1}
+    charge_slope_bias       {pfet_g5v0d10v5  3     2    1}
+    charge_rest_source      {pfet_g5v0d10v5  4.5   2    1}
     charge_dead_zone        {pfet_g5v0d10v5  4     6    1}
     charge_tail_switch      {pfet_g5v0d10v5  4     0.5  1}
     charge_adapt_diode      {pfet_g5v0d10v5  4     0.5  1}
@@ -92,6 +99,7 @@ array set high_po_size {
     discharge_filter     {0p69  9.4}
     discharge_dead_zone  {0p69  72}
     charge_dead_zone     {0p35  30}
+    pass_zero            {5p73  9.3}
 }
 array set mim_size {
     discharge_couple  {30    30}
@@ -123,7 +131,8 @@ set cc_rows {3 2}             ;# units in each row of C_c, 8.06 pF in all
 #   place   PROC: something other than a row of units, placed at this point of the stack
 #   ends    NAME {TERMINAL NET ...}: a passive's terminals (MIM top and bottom, resistor
 #           end 1 above and -1 below)
-#   ring    NAME NET LAYER: a passive's guard ring to its supply column over metal2 or metal4
+#   ring    NAME NET LAYER SIDE: a passive's guard ring to its supply column, over metal2
+#           or metal4 from its top or bottom right corner
 # Every net here is labelled on metal where its column or riser ends.
 array set cell_table {}
 
@@ -153,27 +162,31 @@ set cell_table(ldo_error_amp) {
 }
 
 set cell_table(ldo_pass_comp) {
-    ports {vin vss gate vout drv_pd drv_ch drv_sk drv_src nbias pbias}
+    ports {vin vss gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias}
     columns {vout gate vin vss nbias pbias}
-    # C_c, its top plates on gate and its bottom plates on vout
-    ends cc {top gate bottom vout}
+    lines {cc_top}
+    # R_z and C_c
+    ends zero {1 cc_top -1 gate}
+    ends cc {top cc_top bottom vout}
+    ring zero vss metal2 bottom
     # MN_SK
     row sink p vss {D dummy_n05 K sink} {D K K K K K D} {
         vss     K s0@-0.6
         vout    K s1@0.6
         drv_sk  K g+
     }
-    # MN_PD
-    row pull_down p vss {D dummy_n05 P pull_down} {D P D} {
-        pd_src  P s0@-0.6
-        gate    P s1@0.6
+    # MN_LV and MN_PD, drv_pd at the riser end
+    row pull_down p vss {D dummy_n05 V pull_down P pull_down} {D V P P D} {
+        pd_src  PV s0@-0.6
+        gate    PV s1@0.6
         drv_pd  P g+
+        drv_lv  V g-
     }
     # the two poly source resistors, MN_PD's and MP_SRC's
     place source_resistors
     ends rpd {1 pd_src -1 vss}
     ends rsrc {1 src_src -1 vin}
-    ring resistors vss metal2
+    ring resistors vss metal2 top
     # native clamp MN_CL and its diode
     row clamp p vss {D dummy_nvt C clamp M clamp_diode} {D C C M C C C D} {
         gate     C s0@-0.6
@@ -194,7 +207,7 @@ set cell_table(ldo_pass_comp) {
         vin      M s0@0.6
         drv_src  M tie   SM g+
     }
-    # MP_CH, its master and the bleed; the bleed's drain climbs to the gate line
+    # MP_CH, its master and the bleed, whose drain climbs to the gate line
     row pull_up n vin {D dummy_p05 L bleed C pull_up M pull_master} {D L C C M C C C D} {
         vin     CM s0@-0.6   L s1@-0.6
         pullup  C s1@0.6
@@ -211,7 +224,7 @@ set cell_table(ldo_pass_comp) {
 }
 
 set cell_table(ldo_discharge_sensor) {
-    ports {vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src}
+    ports {vin vss vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src}
     columns {vss vin nbias pbias enb_h slope_bias vref_dz}
     lines {slope}
     # slope stage capacitors and resistors
@@ -219,48 +232,65 @@ set cell_table(ldo_discharge_sensor) {
     ends hold {top slope_bias bottom vin}
     ends filter {-1 slope 1 slope_bias}
     ends zone {1 vref -1 vref_dz}
-    ring resistors vss metal4
-    # Rows in signal order from the foot. drv_pd is the most sensitive node (about 0.4 mV
-    # of undershoot for each fF of wiring at tt), so its five rows stand together, its
-    # devices sit at the riser end of their rows and it takes the first riser. The slope
-    # line is MP_SLOPE's upper gate line, straight to R_F's lower end and C_F's edge.
-    # slope diode MP_DIODE among the units of MP_SLOPE
-    row discharge_slope n vin {D discharge_slope A discharge_slope_diode S discharge_slope} {D S A S D} {
+    ring resistors vss metal4 top
+    # The copy, the driver and the cancel stand together at the foot, so pd_in takes the
+    # first riser over three rows, and drv_pd the next. The slope line is MP_SLOPE's upper
+    # gate line, straight to R_F's lower end and C_F's edge.
+    # slope copy MP_SLOPE around its diode
+    row discharge_slope n vin {D discharge_slope A discharge_slope_diode S discharge_slope} {D S S A S S D} {
         vin         AS s0@-1.2
         slope_bias  A s1@0   A g-
-        drv_pd      S s1@1.2
+        pd_in       S s1@5.4
         slope       S g+
     }
-    # slope cancel and slope diode bias
-    row discharge_nbias p vss {D dummy_n2 C discharge_cancel B discharge_diode_bias} {D B C C D} {
-        vss         CB s0@-0.6
-        drv_pd      C s1@0.6
-        slope_bias  B s1@0
-        nbias       CB g+
+    # native diode XMA and follower XMF, with XM24 at the left on pd_in's gate line
+    row discharge_driver p vss {D dummy_nvt_long P discharge_follower_pd A discharge_native_diode F discharge_native_follower} {D P F A F D} {
+        pd_in   A tie   AF g+   P s0@1.275
+        drv_pd  F s0@-0.6
+        pd_mid  A s0@0.6
+        vin     P s1@0   F s1@0
+        hold    P g-
     }
-    # pull-down master XM5, its enable pull-down XM6 and the enable inverter's NMOS
-    row discharge_pull p vss {D dummy_n05 P discharge_pd_master E discharge_pd_off N discharge_enable_n} {D E N P D} {
+    # slope cancel, diode bias, drv_pd and drv_lv sinks, enable pull-downs XM6 and XM6B
+    # No track may pass a narrow unit between its centre line and its own tracks, and that
+    # sets the offsets. XM30's drain is its left strip, so drv_lv runs under the whole row.
+    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus B discharge_diode_bias Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel} {D V B Q K E C C C D} {
+        vss         V s1@-0.6   BQKEC s0@-0.6
+        drv_lv      V s0@-1.2
+        pd_in       E s1@0.6   C s1@0.6
+        drv_pd      Q s1@1.2   K s1@1.2
+        slope_bias  B s1@1.8
+        nbias       VBKC g+
+        enb_h       QE g-
+    }
+    # drv_pd master XM5 around the stack's 5 V diode XMB
+    row discharge_master p vss {D dummy_n05 M discharge_pd_master B discharge_stack_diode} {D M B M D} {
+        drv_pd  M s1@0.6   M g-
+        pd_mid  B tie   B g+
+        vss     MB s0@-0.6
+    }
+    # level pull-down master XM28, its enable pull-down XM29 and the enable inverter's NMOS
+    row discharge_pull p vss {D dummy_n05 P discharge_lv_master E discharge_pd_off N discharge_enable_n} {D E N P D} {
         vss      PEN s0@-0.6
-        drv_pd   E s1@0.6   P tie   P g+
+        drv_lv   E s1@0.6   P tie   P g+
         enabled  N s1@0
         enb_h    EN g-
-    }
-    # rest clamp followers XM23 and XM24 with the hold diode XM21
-    row discharge_hold p vss {D dummy_n05 H discharge_hold P discharge_follower_pd L discharge_follower} {D H L P D} {
-        rest    H s0@-0.75
-        vin     PL s0@-0.25
-        level   L s1@0.25
-        drv_pd  P s1@0.75
-        hold    H tie   HPL g+
     }
     # adaptive tail mirror, the level drive XM27 and the rest clamp bias XM20
     row discharge_adapt n vin {D dummy_p05 A discharge_adapt_diode B discharge_adapt_copy H discharge_hold_bias X discharge_level_drive} {D A B H X D} {
         vin     ABHX s0@-0.6
         tail    B s1@0.6
         hold    H s1@0
-        drv_pd  X s1@1.2
+        drv_lv  X s1@1.2
         adapt   A tie   ABX g+
         pbias   H g-
+    }
+    # rest clamp follower XM23 with the hold diode XM21
+    row discharge_hold p vss {D dummy_n05 H discharge_hold L discharge_follower} {D H L D} {
+        rest   H s0@-0.75
+        vin    L s0@-0.25
+        level  L s1@0.25
+        hold   H tie   HL g+
     }
     # level diode XM7 with XM8, source drive XM19 and level share XM25
     row discharge_level p vss {D dummy_n05 E discharge_level_off L discharge_level_diode S discharge_source_drive H discharge_share} {D E L S H D} {
@@ -328,11 +358,12 @@ set cell_table(ldo_charge_sensor) {
     # slope stage capacitor and dead-zone resistor
     ends couple {top vout bottom slope}
     ends zone {1 vref -1 ref_dz}
-    ring resistors vss metal4
+    ring resistors vss metal4 top
     # Rows in signal order, so that slope, drv_ch, drv_sk and mirror each climb a short
-    # riser; C_F's edge meets the slope row's gate line straight
+    # riser, and C_F's edge meets the slope row's gate line straight
     # slope diode among the units of its copy, drv_ch kept away from slope
-    row charge_slope p vss {D charge_slope_copy S charge_slope_diode O charge_slope_copy} {D O O S O O D} {
+    # Three diode fingers against nine copy fingers have no common centroid in one row.
+    row charge_slope p vss {D charge_slope_copy S charge_slope_diode O charge_slope_copy} {D O S O O D} {
         vss     SO s0@0
         drv_ch  O s1@-1.2
         slope   SO g+   S s1@1.2
@@ -343,8 +374,8 @@ set cell_table(ldo_charge_sensor) {
         vss      F s1@0.6
         hold_ch  F g+
     }
-    # pbias units: dead-zone source, standby tail, slope bias, and the rest source at the column end
-    row charge_bias n vin {D dummy_p2 T charge_tail B charge_slope_bias R charge_rest_source Z charge_dead_zone} {D Z T B T T R R R R R R D} {
+    # pbias units: dead-zone source, standby tail, slope bias, and the rest source at the riser end
+    row charge_bias n vin {D dummy_p2 T charge_tail B charge_slope_bias R charge_rest_source Z charge_dead_zone} {D Z T B T T R R R R D} {
         vin      TBRZ s0@0
         tail_on  T s1@1.2
         slope    B s1@-0.6
@@ -653,7 +684,7 @@ proc place_row {type kinds prefix x_right pattern} {
 # Comment lines may stand in a table; each entry starts with its keyword
 proc entries {text} {
     set clean [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    set arity {ports 1 columns 1 lines 1 row 6 place 1 ends 2 ring 3}
+    set arity {ports 1 columns 1 lines 1 row 6 place 1 ends 2 ring 4}
     set result {}
     for {set i 0} {$i < [llength $clean]} {incr i [expr {$n + 1}]} {
         set n [dict get $arity [lindex $clean $i]]
@@ -696,8 +727,7 @@ proc place_rows {x_left y_start} {
 }
 
 # WIRING PASS
-# A track runs from x_from (x_to is its far end on the rows) to its net's column, drawn
-# once every column is placed; metal2 and metal4 ones end on a via, metal3 ones join it
+# Tracks are drawn once the columns are placed
 proc run_to {net y x_from {layer metal2} {width 0.3} {x_to {}}} {
     if {$x_to eq {}} {set x_to $x_from}
     lappend ::tracks [list $net $layer $y $x_from $width $x_to]
@@ -708,12 +738,13 @@ proc link {net x y} {
     run_to $net $y $x [expr {$net in [table_value lines] ? "line" : "metal4"}] 1.0
 }
 
-# A line net's passives meet its first row track, at that track's height
+# A line net's passives meet its first row track, or the first of them, at its height
 proc line_y {net} {
     if {$net ni [table_value lines]} return
-    foreach track $::tracks {
-        lassign $track name layer y
-        if {$name eq $net && $layer eq "metal2"} {return $y}
+    set mine [lsearch -all -inline -index 0 $::tracks $net]
+    foreach layer {metal2 line} {
+        set track [lsearch -inline -index 1 $mine $layer]
+        if {$track ne {}} {return [lindex $track 2]}
     }
 }
 
@@ -777,10 +808,10 @@ proc wire_row {row joins} {
 }
 
 # Ring to its supply column from the top right corner
-proc ring_link {prefix net {layer metal2}} {
+proc ring_link {prefix net {layer metal2} {side top}} {
     lassign $::ring_box($prefix) x1 y1 x2 y2
     set x [expr {$x2 + $::ring_width / 2.0}]
-    set y [expr {$y2 + $::ring_width / 2.0}]
+    set y [expr {$side eq "top" ? $y2 + $::ring_width / 2.0 : $y1 - $::ring_width / 2.0}]
     if {$layer eq "metal2"} {
         via1 $x $y
         run_to $net $y $x
@@ -798,8 +829,8 @@ proc wire_cell {} {
         ring_link $name $supply
     }
     foreach entry $::entries {
-        lassign $entry key name terminals layer
-        if {$key eq "ring"} {ring_link $name $terminals $layer}
+        lassign $entry key name terminals layer side
+        if {$key eq "ring"} {ring_link $name $terminals $layer $side}
         if {$key ne "ends"} continue
         foreach {terminal net} $terminals {
             if {$name eq "cc"} {
@@ -816,12 +847,9 @@ proc wire_cell {} {
 }
 
 # COLUMNS AND RISERS
-# The listed columns stand in order right of the risers. A riser takes the first track,
-# counted from the rings, that is free from 0.5 um under its lowest join to 0.5 um over
-# its label, in the order the rows first join the nets; columns and risers end 1.5 um
-# above their last via, where the label sits. A line net's passives meet the left end of
-# its first row track in metal4; when that track is all it has on the rows, it needs no
-# column and is labelled on the line.
+# Risers are packed nearest the rings in the order the rows first join their nets, each
+# on the first track that is free from 0.5 um under its lowest via to 0.5 um over its
+# label. A line net with no other track on the rows gets no riser and is labelled on the line.
 proc column_top {net} {
     return [expr {[tcl::mathfunc::max {*}$::column_ys($net)] + 1.5}]
 }
@@ -839,7 +867,8 @@ proc draw_columns {} {
     set x0 [expr {$::rows_right + $::ring_width + 2.1}]
     set risers {}
     foreach net $nets {
-        if {$net in $listed || ($net in $lines && [llength $::column_ys($net)] == 1)} continue
+        if {$net in $listed || ![info exists ::column_ys($net)]} continue
+        if {$net in $lines && [llength $::column_ys($net)] == 1} continue
         set low [expr {[tcl::mathfunc::min {*}$::column_ys($net)] - 0.5}]
         set high [expr {[column_top $net] + 0.5}]
         for {set k 0} {1} {incr k} {
@@ -859,14 +888,16 @@ proc draw_columns {} {
 
     foreach net $lines {
         set y [line_y $net]
-        set x_line [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 2 $::tracks $y] $net] 3]
-        set ends {}
-        foreach track [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $::tracks $net] line] {
-            lappend ends [lindex $track 3]
+        set mine [lsearch -all -inline -index 0 $::tracks $net]
+        set xs {}
+        foreach track [lsearch -all -inline -index 1 $mine line] {lappend xs [lindex $track 3]}
+        set row [lsearch -inline -index 1 $mine metal2]
+        if {$row ne {}} {
+            lappend xs [lindex $row 3]
+            stack [lindex $row 3] $y
         }
-        set x1 [tcl::mathfunc::min {*}$ends]
-        hwire metal4 $y $x1 $x_line 1.0
-        stack $x_line $y
+        set x1 [tcl::mathfunc::min {*}$xs]
+        hwire metal4 $y $x1 [tcl::mathfunc::max {*}$xs] 1.0
         if {![info exists ::column($net)]} {
             pin $net metal4 $x1 [expr {$y - 0.5}] [expr {$x1 + 1.0}] [expr {$y + 0.5}] [expr {$net in $ports}]
         }
@@ -971,7 +1002,7 @@ end_cell
 # PASS COMPENSATION
 begin_cell ldo_pass_comp
 
-# C_c, equal MIM units with top plates on gate
+# C_c, equal MIM units
 # The generator leaves the units of an array unconnected whatever bconnect and tconnect
 # say, so bottom plates are bridged in metal3 and top plates joined by metal4 tabs to a
 # bar above each row. Its outline is 1.86 um wider than w, with the top plate 0.395 um in
@@ -1010,13 +1041,16 @@ proc cc_array {} {
         }
         incr index
     }
-    vwire metal4 [expr {$::x_link - 0.5}] 2.0 [expr {$y_bar - 0.5}] 1.0
+    set ::cc_bar_top [expr {$y_bar - 0.5}]
 }
 
-# C_c's two links run along the bottom edge, under the rows
+# C_c's links leave under the rows, the top plates' by a bar down the right edge
 proc cc_end {terminal net} {
     if {$terminal eq "top"} {
-        link $net [expr {$::x_link - 1.0}] 2.5
+        set y [line_y $net]
+        if {$y eq {}} {set y 2.5}
+        vwire metal4 [expr {$::x_link - 0.5}] [expr {$y - 0.5}] $::cc_bar_top 1.0
+        link $net [expr {$::x_link - 1.0}] $y
     } else {
         run_to $net 1.0 [expr {$::cc_width - 2.0}] metal3 1.0
     }
@@ -1054,14 +1088,27 @@ proc poly_end {name side net} {
     run_to $net $y_end $x
 }
 
+# R_z beside C_c, its lower end level with the gate link under the rows
+proc zero_resistor {} {
+    set l [lindex $::high_po_size(pass_zero) 1]
+    set half_x [expr {[string map {p .} [lindex $::high_po_size(pass_zero) 0]] / 2.0 + 1.2}]
+    set half_y [expr {$l / 2.0 + 2.08 + 0.9}]
+    set x [expr {$::x_link + 0.5 + $::ring_width + $half_x}]
+    set y [expr {2.5 + $l / 2.0 + 1.0}]
+    resistor zero $::high_po_size(pass_zero) $x $y
+    set ::ring_box(zero) [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+    ring p {*}$::ring_box(zero)
+    return [expr {$x + $half_x + $::ring_width}]
+}
+
 cc_array
-place_rows [expr {$x_link + 2.0}] 3.0
+place_rows [expr {[zero_resistor] + 2.0}] 3.0
 end_cell
 
 # DISCHARGE SENSOR
 begin_cell ldo_discharge_sensor
 
-# C_F below C_HOLD, R_F and R_DZ beside them; the rows start at the foot of their ring
+# C_F below C_HOLD, with R_F and R_DZ beside them
 lassign $mim_size(discharge_couple) couple_w couple_l
 lassign $mim_size(discharge_hold) hold_w hold_l
 set hold_y [expr {$couple_l + 0.4 + 4.0}]
