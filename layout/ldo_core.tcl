@@ -110,30 +110,26 @@ set cc_unit {28.2 28.2}
 set cc_rows {3 2}             ;# units in each row of C_c, 8.06 pF in all
 
 # CELL TABLES
-# One table for each cell holds all that the cell joins, read by one placing pass and one
-# wiring pass:
-#   ports   the schematic's ports, labelled as ports where their column or riser ends
-#   columns nets that climb a metal3 column of their own right of the rows, in this order:
-#           the supplies and biases that most rows join. Every other net stays in its
-#           row group: it climbs a short riser beside the rings over the rows that join
-#           it only, risers that don't meet share a track, and the first nets the rows
-#           join come nearest the rings
-#   lines   nets whose passives meet their first row track straight along it in metal4,
-#           at its height, and not through a column (the slope nodes)
-#   row     NAME RING SUPPLY KINDS PATTERN JOINS: a row of units in its own guard ring
-#           (p ties the substrate, n sits in a well), its ring on SUPPLY. KINDS gives each
-#           letter's entry of size (D is a dummy, tied to the ring), PATTERN the units from
-#           left to right, stacked above the row before. JOINS hold a line for each net
-#           the row joins: the net, then LETTERS TERMINAL for each terminal on it:
+# Each cell is one table, read by one placing pass and one wiring pass. Its entries are
+#   ports   the schematic's ports
+#   columns nets with a metal3 column of their own right of the rows, in this order (the
+#           supplies and biases). Every other net stays in its row group and climbs a
+#           short riser beside the rings, over the rows that join it only.
+#   lines   nets whose passives meet their first row track straight, in metal4 at its height
+#   row     NAME RING SUPPLY KINDS PATTERN JOINS, a row of units in its own guard ring on
+#           SUPPLY (p ties the substrate, n sits in a well), stacked above the row before.
+#           KINDS gives each letter's entry of size (D is a dummy, tied to the ring) and
+#           PATTERN the units from left to right. JOINS has a line for each net, with
+#           LETTERS TERMINAL for each terminal on it, the terminals being
 #             s0@Y, s1@Y  even (outer) or odd strips onto a metal2 track Y um off the centre
 #             g+, g-      gates on the row's upper or lower contact line
-#             tie         a one-finger diode's drain to its upper gate, on the same net
-#   place   PROC: something other than a row of units, placed at this point of the stack
-#   ends    NAME {TERMINAL NET ...}: a passive's terminals (MIM top and bottom, resistor
+#             tie         a one-finger diode's drain, joined to its upper gate
+#   place   PROC, something other than a row of units, placed at this point of the stack
+#   ends    NAME {TERMINAL NET ...}, a passive's terminals (MIM top and bottom, resistor
 #           end 1 above and -1 below)
-#   ring    NAME NET LAYER SIDE: a passive's guard ring to its supply column, over metal2
+#   ring    NAME NET LAYER SIDE, a passive's guard ring to its supply column, over metal2
 #           or metal4 from its top or bottom right corner
-# Every net here is labelled on metal where its column or riser ends.
+# Every net is labelled on metal, at the top of its column or riser or on its line.
 array set cell_table {}
 
 set cell_table(ldo_error_amp) {
