@@ -8,7 +8,7 @@ XC_F vout slope sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 XR_F slope slope_bias vss sky130_fd_pr__res_high_po_0p69 l=9.4  $ 5 kohm
 XC_HOLD slope_bias vin sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF
 XMP_DIODE slope_bias slope_bias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ three quarters of an nbias unit, 1.5 uA
+XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ three quarters of an nbias unit, 1.5 uA, long for matching
 XMP_SLOPE pd_in slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=100.64 ps=120.64  $ 6 x the diode, 9 to 11 uA at rest
 
 * SLOPE STAGE PARK
@@ -23,7 +23,11 @@ XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.
 * Sinks 14 uA, 1.3 x the copy's rest current at ff_hot where the copy runs highest (3.3 V
 * across it), and 1.45 x at ss_hot. The rest clamp supplies the difference. Every 10% of
 * surplus costs 3.4 mV of output fall before pd_in moves, which is why it is no larger.
-XMN_CANCEL pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 m=3 ad=1.36 as=1.36 pd=10.18 ps=10.18
+* Three separate units and the long diode bias keep the copy under its cancel over mismatch;
+* with one shared draw and a 1.5/2 bias one sample in 30 lifted pd_in at rest at ff_hot.
+XMN_CANCELA pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+XMN_CANCELB pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+XMN_CANCELC pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
 
 * GATE DRIVER
 * The copy lifts pd_in, a small node, instead of MN_PD's gate. Its current past the cancel

@@ -58,7 +58,7 @@ array set size {
     discharge_adapt_sink    {nfet_g5v0d10v5  1.5   0.5  1}
     discharge_boost         {nfet_g5v0d10v5  1.6   0.5  1}
     discharge_cancel        {nfet_g5v0d10v5  4.7   2    1}
-    discharge_diode_bias    {nfet_g5v0d10v5  1.5   2    1}
+    discharge_diode_bias    {nfet_g5v0d10v5  6     8    1}
     discharge_dead_zone     {nfet_g5v0d10v5  2     8    1}
     discharge_share_limit   {nfet_g5v0d10v5  2.5   2    1}
     discharge_rest          {nfet_g5v0d10v5  7.5   0.5  4}
@@ -247,16 +247,16 @@ set cell_table(ldo_discharge_sensor) {
         vin     P s1@0   F s1@0
         hold    P g-
     }
-    # slope cancel, diode bias, drv_pd and drv_lv sinks, enable pull-downs XM6 and XM6B
+    # drv_lv and drv_pd sinks, enable pull-downs XM6 and XM6B, slope cancel and its diode bias
     # No track may pass a narrow unit between its centre line and its own tracks, and that
     # sets the offsets. XM30's drain is its left strip, so drv_lv runs under the whole row.
-    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus B discharge_diode_bias Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel} {D V B Q K E C C C D} {
-        vss         V s1@-0.6   BQKEC s0@-0.6
+    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel B discharge_diode_bias} {D V Q K E C C C B D} {
+        vss         V s1@-0.6   QKECB s0@-0.6
         drv_lv      V s0@-1.2
         pd_in       E s1@0.6   C s1@0.6
         drv_pd      Q s1@1.2   K s1@1.2
-        slope_bias  B s1@1.8
-        nbias       VBKC g+
+        slope_bias  B s1@0
+        nbias       VKCB g+
         enb_h       QE g-
     }
     # drv_pd master XM5 around the stack's 5 V diode XMB
