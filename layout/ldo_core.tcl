@@ -250,12 +250,13 @@ set cell_table(ldo_discharge_sensor) {
     # drv_lv and drv_pd sinks, enable pull-downs XM6 and XM6B, slope cancel and its diode bias
     # No track may pass a narrow unit between its centre line and its own tracks, and that
     # sets the offsets. XM30's drain is its left strip, so drv_lv runs under the whole row.
-    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel B discharge_diode_bias} {D V Q K E C C C B D} {
+    # The diode bias stands next to XM30, so pd_in's track starts at XM6 and stays short.
+    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel B discharge_diode_bias} {D V B Q K E C C C D} {
         vss         V s1@-0.6   QKECB s0@-0.6
         drv_lv      V s0@-1.2
         pd_in       E s1@0.6   C s1@0.6
         drv_pd      Q s1@1.2   K s1@1.2
-        slope_bias  B s1@0
+        slope_bias  B s1@-1.8
         nbias       VKCB g+
         enb_h       QE g-
     }
