@@ -138,8 +138,16 @@ The design review's gate-path findings (R27, R34 to R38) replaced the attempts a
 | 60 | 59 with both natives at l=1.5 | 222 / 220 mV | MN_PD 0.11 to 0.37 uA, 59 to 61 uA | |
 | 61 | 59 with both natives at l=1.2 | 216 / 213 mV | MN_PD 0.13 to 0.48 uA, 59 to 62 uA | taken |
 | 62 | 61 with the drv_pd sink at 1 uA | 219 / 216 mV | MN_PD 0.19 to 0.70 uA, 58 to 61 uA | 1 uA less quiescent, twice the rest spread; 2 uA kept |
+| 63 | 61 with the 1.05 Mohm divider and junction areas drawn out, rest over 30 samples | 220 / 217 mV | one sample of 30 lifts pd_in after the slope stage arms, 483 uA, ripple 86 mV | the copy passes its cancel in that sample |
+| 64 | 63 with the cancel as three separate units and the diode bias 6/8 instead of 1.5/2 | 206 / 222 mV | MN_PD 0.10 to 0.37 uA, 50 to 58 uA over 30 samples | taken |
+| 65 | 64 with the three cancel units at 4.4 um | 201 / 217 mV | MN_PD 0.12 to 1.12 uA, up to 64 uA, drv_sk up to 0.51 V | too near the rest row |
+| 66 | 64 with the diode bias 3/4 | 214 / 225 mV | 50 to 58 uA | |
+| 67 | 64 with R_z 1 kohm (load_step) | 197 / 212 mV | | recovery after load-on 281 ns at ss_hot, where 600 ohm gives 40 ns |
+| 68 | 64 with 40 fF added on pd_in, or 25 fF on drv_pd (ff_hot) | 248 mV, 223 mV | | pd_in costs 0.66 mV a fF, drv_pd 0.04 mV |
 
-Rest figures are `signoff sim signoff/ldo.toml rest --corner ff_hot --schematic --samples 6`, MN_PD's current and the input current less the load. With attempt 61, its junction areas drawn out and the 1.05 Mohm divider, the step bench reads 195 / 220 / 217 / 171 mV at tt / ss_hot / ff_hot / ss_cold on the schematic, 209 to 230 mV over 10 samples at ss_hot and 182 to 205 mV at tt, and load_step counts one firing an edge at every corner. 300 ohm of R_z with the circuit of attempt 61 fired MN_PD twice on the partial steps at ff_hot (load_step), and 600 ohm once, so 600 ohm stands.
+Rest figures are `signoff sim signoff/ldo.toml rest --corner ff_hot --schematic`, with 6 samples up to attempt 62 and 30 from attempt 63, MN_PD's current and the input current less the load. With attempt 61 and the 1.05 Mohm divider the step bench read 209 to 230 mV over 10 samples at ss_hot and 182 to 205 mV at tt on the schematic, and load_step counted one firing an edge at every corner. 300 ohm of R_z fired MN_PD twice on the partial steps at ff_hot (load_step), and 600 ohm once, so 600 ohm stands.
+
+With attempt 64 the step bench reads 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (`signoff sim signoff/ldo.toml step --schematic --samples 0`), with 3.4 to 4.0 ns from the 20 mV crossing to 0.1 mA of pull-down and a peak of 1.18 to 1.31 mA, and 223 / 238 / 257 / 190 mV with the four cells extracted (`signoff sim signoff/ldo.toml step --samples 0`). Each cell's own configuration puts the cost of drawing at ff_hot on the discharge sensor (254 mV against 222 mV), with ldo_pass_comp at 224 mV and the charge sensor's overshoot 20 mV up (200 mV). The discharge sensor's extraction puts 38 fF of wiring on pd_in, a third of it between the copy's drain and source strips (pd_in to vin 11 fF, to vss 11 fF, to slope 6 fF), so moving tracks gains little: standing the diode bias at the other end of the cancel row took 1.6 fF off. The undershoot row stays missed at ff_hot, and the other three corners are met.
 
 The gate path still waits. From the output's 20 mV crossing to 0.1 mA of gate pull-down the step bench reads 3.6 ns at tt, ff_hot and ss_cold and 4.4 ns at ss_hot, against 1.5 ns aimed at, and the sensor_delay block deck's 200 mV droop gives 4.0 to 5.1 ns. Most of it is the copy's climb past its cancel (about 9 mV of output fall at ff_hot at 1.3 x, more at the slow corners where the copy runs lower) and the stack's swing at pd_in from its rest to the current that MN_PD needs. The rest clamp cannot move pd_in closer, because the native follower leaks into MN_PD's gate at ff_hot.
 

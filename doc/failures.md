@@ -62,6 +62,7 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 
 - **Native follower leaking into MN_PD's gate.** The first driver used natives of l=0.9. At ff_hot, with 3.3 V on its drain, the follower carried about 0.4 uA at zero gate-source voltage, so drv_pd rested above pd_in, MN_PD drew about 2 uA from the gate, VOUT sat 60 mV high and the charge sensor half-fired (step bench, ff_hot). Fix: both natives at l=1.2 and a 2 uA sink on drv_pd, which hold MN_PD at 0.13 to 0.48 uA over six samples at ff_hot.
 - **Slope copy above its cancel.** A cancel of 1.1 x the copy's rest current gave 195 mV of undershoot at ss_hot, but at ff_hot the copy runs 11% higher with 3.3 V across it, passed the cancel at rest and lifted VOUT 50 mV. Fix: the cancel sinks 1.3 x the copy's rest current at ff_hot, which costs about 10 mV of undershoot at ss_hot.
+- **Slope copy above its cancel over mismatch.** With the cancel as one device of three multiples (one mismatch draw) and a 1.5/2 diode bias, one sample of 30 at ff_hot lifted pd_in once the slope stage armed, so MN_PD pulled the gate, the charge sensor fought it and the regulator drew 483 uA (rest bench). Fix: three separate cancel units and a 6/8 diode bias, after which the 30 samples read 50 to 58 uA.
 - **Slow wake at light load.** With the level drive moved onto MN_LV behind a 3 uA surplus sink, a re-enable from a charged output at 0.1 mA took 3.4 us, because the level stage settles where MP_SRC carries the load and its copy never passes the sink, so the amplifier slews the gate down from VIN alone. Fix: a 0.5 uA sink and a level drive of 6/0.8, which wake in 1.5 us or less at 0.1 mA and keep the peak at 1.924 V at ff_hot.
 - **Cascode on the slope copy.** A PMOS cascode between the copy and pd_in, meant to hide the copy's drain capacitance, made the undershoot 20 mV worse at ss_hot. Its own source node had to move first at the copy's rest current. It was not kept.
 
