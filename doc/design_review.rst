@@ -205,3 +205,57 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - The model-moving fault is in ldo_bias, which stays schematic: the reference diode drawn two units wide (tests/faults/bias_diode_doubled.patch).
      - faults check of the main configuration, row model_agreement.
      - With the fault the model bench reads 287.7 mV from the model and 414.7 mV from the transistors at tt, 126.9 mV apart, and the row fails (`signoff sim signoff/ldo.toml model --corner tt` in a scratch copy with the patch applied); the faults check of the whole run that the README names catches it.
+   * - R27
+     - The gate path waits on MN_PD's gate charge and on C_c: at ss_hot the output is 109 mV down 5 ns into the edge while MN_PD carries 8 uA.
+     - serious
+     - The slope copy lifts a small node (pd_in) into a native diode on a 5 V diode, and a native follower and master 8 x wider repeat that stack onto drv_pd, so MN_PD (28 units) mirrors the stack. R_z of 600 ohm in series with C_c. The copy doubled (9 to 11 uA) against a cancel of 1.3 x at ff_hot.
+     - step and load_step at every corner and over 10 samples; the step deck's pd_delay_ns and pd_peak_ma; sensor_delay's 200 mV droop.
+     - Undershoot 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (was 256 / 295 / 287 / 221) and 223 / 238 / 257 / 190 mV extracted, so the row misses at ff_hot only and stays pending. The delay to 0.1 mA is 3.4 to 4.0 ns (schematic) against 1.5 ns aimed at; drawing puts 38 fF on pd_in, at 0.66 mV a fF (doc/attempts.md, 47 to 68).
+   * - R29
+     - Two of 90 samples at ff_hot drew up to 68.5 uA at rest with the charge sensor half-firing.
+     - serious
+     - MN_PD's gate rests a follower's drop below pd_in with a 2 uA sink; natives at l=1.2 for less leakage; the cancel as three separate units with a long diode bias, so the copy stays under it over mismatch.
+     - rest over 30 samples at ss_cold, ss_hot and ff_hot, with drv_pd and drv_sk printed.
+     - At ff_hot on the schematic 50 to 58 uA and drv_sk at most 0.24 V over 30 samples. The first driver had one sample in 30 that lifted pd_in and drew 483 uA (doc/failures.md).
+   * - R30
+     - At 0.1 mA the output sat 20 to 45 mV low for 4 to 6 us after a wake.
+     - moderate
+     - The level drive pulls the gate through its own MN_LV behind a 0.5 uA surplus sink, with a copy of 6/0.8.
+     - Project row wake_light_time: wake at 0.1 mA within 2 us, every corner.
+     - 0.43 to 1.54 us at the four corners on the schematic (3.4 us with a 3 uA sink); the wake peak at ff_hot is 1.92 V at 1 mA.
+   * - R32
+     - The layout script repeated one wiring block a row, and every net left its row for a metal3 column.
+     - moderate
+     - One table a cell of rows and the nets each row joins, drawn by one wiring pass; nets other than supplies and biases climb short risers beside their rows; R_z beside C_c; the copy, its driver and pd_in in one row group.
+     - drc and lvs of the four analog configurations; each configuration's step row against the schematic.
+     - All four cells DRC-clean and LVS-matched. Drawing costs 32 mV of undershoot at ff_hot in the discharge sensor, 2 mV in ldo_pass_comp and 20 mV of overshoot in the charge sensor.
+   * - R34
+     - The budget did not pay for a stronger copy: each uA in the copy cost 1.7 uA with its cancel.
+     - serious
+     - Divider at 1.05 Mohm (1.7 uA), the charge sensor's slope stage at three quarters (3.5 uA less), the cancel at 1.3 x the copy at ff_hot.
+     - quiescent at tt over 5 samples; quiescent_share block deck.
+     - 55.0 uA at tt on the schematic (quiescent_share): bias 4.0, amplifier 5.8, discharge sensor 24.4, charge sensor 16.4, pass 1.5, pass_comp 2.5, divider 1.7, level shifters 0.3 uA.
+   * - R35
+     - R_z makes the slope stages about four times stronger at high frequency, and their window was found without it.
+     - serious
+     - The hand check gained the R_z node with the lag; R_z chosen at 600 ohm from the firing counts.
+     - load_step's partial steps and firing counts at every corner; the hand check's damping table.
+     - One firing an edge at every corner with 600 ohm; 300 ohm fired twice on the partial steps at ff_hot, and 1 kohm left a 281 ns recovery at ss_hot.
+   * - R36
+     - MN_PD resting near conduction pulls the output toward the charge sensor's trip.
+     - serious
+     - drv_pd rests about 0.2 V at ff_hot, held by the sink below pd_in.
+     - rest rows over 30 samples.
+     - 0.10 to 0.37 uA over 30 samples at ff_hot on the schematic, under the 2 uA row but above the 0.1 uA aimed at, which stays listed in signoff/pending.
+   * - R37
+     - A voltage driver loses the matched level drive that holds the wake between its limits.
+     - serious
+     - MN_LV, 14 x its own master, carries the level drive; the driver carries the slope path alone and parks with the slope stage.
+     - wake rows at every corner.
+     - Wake at 1 mA within 1.07 us at ss_cold, peak 1.924 V at ff_hot (schematic).
+   * - R38
+     - A driver with gain would rail high and pull MN_PD far past its limit.
+     - serious
+     - The driver is a current mirror of the copy, so the pull-down stays metered by the copy's own current.
+     - step at ss_cold (3.0 V) and ff_hot (3.6 V) with MN_PD's peak read from its source resistor.
+     - 1.19 mA at ss_cold and 1.31 mA at ff_hot on the schematic; 1.9 mA at most on sensor_delay's held 200 mV droop.

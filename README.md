@@ -67,7 +67,7 @@ The undershoot misses because the discharge sensor's slope stage reaches its gat
 
 ## Drawn core
 
-layout/ldo_core.tcl draws each leaf as its own top cell from the kit's Magic generators, placed and wired by hand, and writes build/layout/CELL.gds. Every device is a whole number of equal generated units, set in one table at the top of the script. Matched pairs and mirrors sit in common-centroid or interdigitated rows with dummies at both ends, each row in its own tap ring, and each net leaves its row on a metal2 track to a metal3 column. C_c is five 28.2 x 28.2 um MIM units (8.06 pF) with their top plates on gate. Every port and every inner net that a bench reads (pd_src, src_src, the sensors' slope and level nodes) is labelled. doc/layout_CELL.png shows each cell (`make layout-png`).
+layout/ldo_core.tcl draws each leaf as its own top cell from the kit's Magic generators, placed and wired by hand, and writes build/layout/CELL.gds. Every device is a whole number of equal generated units, set in one table at the top of the script. Each cell is one table of device rows and the nets that each row joins, drawn by one placing pass and one wiring pass. Matched pairs and mirrors sit in common-centroid or interdigitated rows with dummies at both ends, each row in its own tap ring. Supplies and biases climb metal3 columns, and every other net climbs a short riser beside the rows that join it only. C_c is five 28.2 x 28.2 um MIM units (8.06 pF), its top plates on cc_top, with R_z beside it. The slope copy, its driver and pd_in share one row group. Every port and every inner net that a bench reads (pd_src, src_src, pd_in, cc_top, the sensors' slope and level nodes) is labelled. doc/layout_CELL.png shows each cell (`make layout-png`).
 
 | Cell | Area | DRC (KLayout and Magic) | LVS (netgen) | Its row, that cell extracted | Worst | Verdict |
 |---|---|---|---|---|---|---|
@@ -136,11 +136,12 @@ Run times are kept in doc/run_times.md, and the datasheet is doc/datasheet.md.
 
 The circuit departs from the architecture where simulation showed the plan wrong. doc/failures.md gives each case.
 
-- Both sensors have equal PMOS input pairs, because an NMOS pair at 1.2 V left no tail headroom, with the dead zone as 0.5 uA of IBIAS through 34 kohm of res_high_po on the reference side. Ports `vin vss vref fb vout nbias pbias enb_h drv_pd boost drv_src` and `vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch`.
+- Both sensors have equal PMOS input pairs, because an NMOS pair at 1.2 V left no tail headroom, with the dead zone as 0.5 uA of IBIAS through 34 kohm of res_high_po on the reference side. Ports `vin vss vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src` and `vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch`.
 - The slope stages couple VOUT onto a copy's gate (discharge) or a held diode (charge) and act on large signals, not as current mirrors, because a diode input fast enough would need tens of uA of rest current. The discharge stage is parked at VIN in power-down and arms about 1.5 us after EN, so the re-enable droop does not fire it.
-- The level stages drive MP_SRC, MN_SK and the amplifier's tail. A small copy of the discharge sensor's adaptive tail reaches drv_pd past the rest cancel, so the gate comes down after a wake (1.76 us at ss_cold).
+- The discharge slope copy drives a small node, pd_in, instead of MN_PD's gate. A native diode on a 5 V diode takes its current past the cancel, and a native follower and master eight times wider repeat that stack onto drv_pd, so MN_PD (28 units) is a current mirror of the copy with a low-impedance gate drive both ways. A 2 uA sink holds drv_pd a follower's drop below pd_in at rest.
+- The level stages drive MP_SRC, MN_SK and the amplifier's tail. A copy of the discharge sensor's adaptive tail pulls the gate through its own mirror, MN_LV on drv_lv, so the gate comes down after a wake at 0.1 mA as well as at 1 mA.
 - The amplifier's input pair is native (nfet_05v0_nvt), W/L = 16/4, with a 6 uA tail, and its load mirror is 8/4 for a smaller offset.
-- ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, and MN_PD is 14 times its master. MN_PD and MP_SRC carry poly source resistors (48 and 100 ohm) whose nets pd_src and src_src the benches read.
+- ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, MN_PD of 28 units and MN_LV of 14 units, and R_z of 600 ohm (res_high_po) between the gate and C_c. MN_PD and MN_LV share a 48 ohm poly source resistor and MP_SRC has 100 ohm, whose nets pd_src and src_src the benches read. Port `drv_lv` follows `drv_pd`.
 - MP_CH's clamp is a native source follower from a replica of one pass finger at about 1 uA.
 - ldo_bias couples the enable lines onto nbias and pbias at wake.
 - The divider is 1.05 Mohm (1.7 uA at tt) with 0.35 um wide long segments, because at 1.41 um their 0.7 pF of poly capacitance made a code step overshoot. The taps stay 1.41 um wide. Its speed-up pair is 0.60 and 0.10 pF, so that a code step settles to 0.1 mV within 2.1 us at every corner on the schematic.
