@@ -46,7 +46,24 @@ With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the r
 
 ### Load steps
 
-On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy and drives MN_PD on the gate, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The output recovers within 2% in 53 ns after the load-on step and 698 ns after the load-off step at the worst corner. The undershoot misses its limit at three of the four corners (see Results and Limitations).
+On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The output recovers within 2% in 53 ns after the load-on step and 698 ns after the load-off step at the worst corner. The undershoot misses its limit at three of the four corners (see Results and Limitations).
+
+### Quiescent current
+
+At 0.1 mA and tt the macro draws 55.0 uA beyond the load on the schematic. Each branch's share comes from the quiescent_share block deck, a transient that feeds every cell through its own 0 V source (`signoff sim benches/blocks/blocks.toml quiescent_share --corner tt`).
+
+| Branch | Share |
+|---|---|
+| ldo_bias with IBIAS | 4.0 uA |
+| ldo_error_amp | 5.8 uA |
+| ldo_discharge_sensor | 24.4 uA |
+| ldo_charge_sensor | 16.4 uA |
+| ldo_pass, less the load | 1.5 uA |
+| ldo_pass_comp | 2.5 uA |
+| level shifters | 0.3 uA |
+| divider, drawn from VOUT and counted in ldo_pass | 1.7 uA |
+
+The discharge sensor's share holds the slope copy (9 to 11 uA) and its cancel of 14 uA, which the copy itself supplies but for the rest clamp's difference, and the 2 uA that holds MN_PD's gate at rest.
 
 ### Wake
 
@@ -164,8 +181,7 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 
 ## Limitations
 
-- The undershoot on a 0.1 to 10 mA step misses its 250 mV limit at tt, ss_hot and ff_hot, and over mismatch, because the discharge sensor's slope stage reaches 0.1 mA of gate current 3.6 to 4.7 ns after the output has fallen by 20 mV. A faster stage needs about 40 uA more rest current than the quiescent budget leaves.
-- Two of 90 mismatch samples at ff_hot draw up to 68.5 uA at rest against 65 uA.
+- The undershoot on a 0.1 to 10 mA step misses its 250 mV limit at ff_hot on the extracted core (257 mV), because MN_PD reaches 0.1 mA 3.4 to 4.0 ns after the output has fallen by 20 mV and drawing puts 38 fF on the driver's input node.
 - Supply rejection at 1 MHz and 10 mA is 1.3 dB, because the loop gain is near unity there.
 - The output peaks at up to 2.03 V after the load-off step at ff_hot.
 - The real-number model misses the undershoot limit where the transistors do. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).
