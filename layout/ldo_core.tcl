@@ -1,6 +1,7 @@
 # DEVICE SIZES
-# Each entry is one generated unit: device, w and l in um, fingers. A schematic device
-# is a whole number of units, and the rows of the cell tables set how many and in which order.
+# Each entry is one generated unit: device, w and l in um, fingers, and any options of
+# the generator. A schematic device is a whole number of units, and the rows of the cell
+# tables set how many and in which order.
 # Rows run their drain and source tracks at fixed offsets from the centre line, mostly
 # 0.6 um and 1.2 um. A unit narrower than its track is cut at its centre and jogs to the
 # track in metal2, so no track may cross it at the centre line.
@@ -29,11 +30,14 @@ array set size {
 }
 
 # Discharge sensor
+# The units on pd_in and beside it carry metal1 over part of each strip only, through
+# the generator's via coverage, to keep pd_in light. The generator counts the outer strips
+# as drains, and a + puts the metal at the lower end of a strip and a - at the upper end.
 array set size {
     discharge_pair          {pfet_g5v0d10v5  12    1    1}
     discharge_mirror        {nfet_g5v0d10v5  6     2    1}
-    discharge_slope_diode   {pfet_g5v0d10v5  16    1    1}
-    discharge_slope         {pfet_g5v0d10v5  12    1    2}
+    discharge_slope_diode   {pfet_g5v0d10v5  16    1    1  {viadrn +30 viasrc 30}}
+    discharge_slope         {pfet_g5v0d10v5  12    1    2  {viadrn +30 viasrc -30}}
     discharge_tail          {pfet_g5v0d10v5  4     2    1}
     discharge_tail_switch   {pfet_g5v0d10v5  4     0.5  1}
     discharge_adapt_diode   {pfet_g5v0d10v5  4     0.5  1}
@@ -47,7 +51,7 @@ array set size {
     discharge_lv_master     {nfet_g5v0d10v5  2     0.5  1}
     discharge_stack_diode   {nfet_g5v0d10v5  1     0.5  1}
     discharge_native_diode  {nfet_05v0_nvt   2     1.2  1}
-    discharge_native_follower {nfet_05v0_nvt 2     1.2  4}
+    discharge_native_follower {nfet_05v0_nvt 2     1.2  4  {viadrn +60 viasrc +60}}
     discharge_driver_sink   {nfet_g5v0d10v5  2     2    1}
     discharge_lv_surplus    {nfet_g5v0d10v5  1     4    1}
     discharge_pd_off        {nfet_g5v0d10v5  1     0.5  1}
@@ -57,7 +61,7 @@ array set size {
     discharge_share         {nfet_g5v0d10v5  2     0.5  1}
     discharge_adapt_sink    {nfet_g5v0d10v5  1.5   0.5  1}
     discharge_boost         {nfet_g5v0d10v5  1.6   0.5  1}
-    discharge_cancel        {nfet_g5v0d10v5  4.7   2    1}
+    discharge_cancel        {nfet_g5v0d10v5  4.7   2    1  {viadrn 40 viasrc 40}}
     discharge_diode_bias    {nfet_g5v0d10v5  6     8    1}
     discharge_dead_zone     {nfet_g5v0d10v5  2     8    1}
     discharge_share_limit   {nfet_g5v0d10v5  2.5   2    1}
@@ -226,17 +230,18 @@ set cell_table(ldo_discharge_sensor) {
     # slope stage capacitors and resistors
     ends couple {top vout bottom slope}
     ends hold {top slope_bias bottom vin}
-    ends filter {-1 slope 1 slope_bias}
+    ends filter {1 slope -1 slope_bias}
     ends zone {1 vref -1 vref_dz}
-    ring resistors vss metal4 top
+    ring filter vss metal4 bottom
+    ring zone vss metal4 top
     # The copy, the driver and the cancel stand together at the foot, so pd_in takes the
-    # first riser over three rows, and drv_pd the next. The slope line is MP_SLOPE's upper
-    # gate line, straight to R_F's lower end and C_F's edge.
+    # first riser over three rows, and drv_pd the next. C_F stands beside the copy, and the
+    # slope line runs from its edge through R_F's upper end to MP_SLOPE's upper gate line.
     # slope copy MP_SLOPE around its diode
     row discharge_slope n vin {D discharge_slope A discharge_slope_diode S discharge_slope} {D S S A S S D} {
-        vin         AS s0@-1.2
+        vin         AS s0@-4
         slope_bias  A s1@0   A g-
-        pd_in       S s1@5.4
+        pd_in       S s1@4
         slope       S g+
     }
     # native diode XMA and follower XMF, with XM24 at the left on pd_in's gate line
@@ -250,12 +255,12 @@ set cell_table(ldo_discharge_sensor) {
     # drv_lv and drv_pd sinks, enable pull-downs XM6 and XM6B, slope cancel and its diode bias
     # No track may pass a narrow unit between its centre line and its own tracks, and that
     # sets the offsets. XM30's drain is its left strip, so drv_lv runs under the whole row.
-    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel B discharge_diode_bias} {D V Q K E C C C B D} {
-        vss         V s1@-0.6   QKECB s0@-0.6
+    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus B discharge_diode_bias Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel} {D V B Q K E C C C D} {
+        vss         V s1@-0.6   BQKEC s0@-0.6
         drv_lv      V s0@-1.2
         pd_in       E s1@0.6   C s1@0.6
         drv_pd      Q s1@1.2   K s1@1.2
-        slope_bias  B s1@0
+        slope_bias  B s1@-1.8
         nbias       VKCB g+
         enb_h       QE g-
     }
@@ -503,9 +508,9 @@ proc unit_width {kind} {
 
 # One generated device without guard ring, centred on cx cy
 proc unit {kind name cx cy} {
-    lassign $::size($kind) device w l nf
+    lassign $::size($kind) device w l nf options
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 0 {*}$options
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
@@ -980,6 +985,19 @@ proc resistor {name size x y} {
     set ::resistor($name) [list $x $y $l]
 }
 
+# A resistor in a tap ring of its own, named after it
+proc ringed_resistor {name size x y} {
+    set half_x [resistor_half $size]
+    set half_y [expr {[lindex $size 1] / 2.0 + 2.98}]
+    resistor $name $size $x $y
+    set ::ring_box($name) [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+    ring p {*}$::ring_box($name)
+}
+
+proc resistor_half {size} {
+    return [expr {[string map {p .} [lindex $size 0]] / 2.0 + 1.2}]
+}
+
 # End contact of a resistor body, side 1 on top, to a column
 proc resistor_end {name side net} {
     lassign $::resistor($name) x y l
@@ -1086,15 +1104,10 @@ proc poly_end {name side net} {
 
 # R_z beside C_c, its lower end level with the gate link under the rows
 proc zero_resistor {} {
-    set l [lindex $::high_po_size(pass_zero) 1]
-    set half_x [expr {[string map {p .} [lindex $::high_po_size(pass_zero) 0]] / 2.0 + 1.2}]
-    set half_y [expr {$l / 2.0 + 2.08 + 0.9}]
-    set x [expr {$::x_link + 0.5 + $::ring_width + $half_x}]
-    set y [expr {2.5 + $l / 2.0 + 1.0}]
-    resistor zero $::high_po_size(pass_zero) $x $y
-    set ::ring_box(zero) [list [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
-    ring p {*}$::ring_box(zero)
-    return [expr {$x + $half_x + $::ring_width}]
+    set size $::high_po_size(pass_zero)
+    set x [expr {$::x_link + 0.5 + $::ring_width + [resistor_half $size]}]
+    ringed_resistor zero $size $x [expr {2.5 + [lindex $size 1] / 2.0 + 1.0}]
+    return [expr {[lindex $::ring_box(zero) 2] + $::ring_width}]
 }
 
 cc_array
@@ -1103,31 +1116,27 @@ end_cell
 
 # DISCHARGE SENSOR
 begin_cell ldo_discharge_sensor
+place_rows 0.0 0.0
 
-# C_F below C_HOLD, with R_F and R_DZ beside them
-lassign $mim_size(discharge_couple) couple_w couple_l
-lassign $mim_size(discharge_hold) hold_w hold_l
-set hold_y [expr {$couple_l + 0.4 + 4.0}]
-mim couple $mim_size(discharge_couple) 0 0
-mim hold $mim_size(discharge_hold) 0 $hold_y
-set caps_right [expr {max($couple_w, $hold_w) + 1.86}]
-set y_res [expr {($hold_y + $hold_l + 0.4) / 2.0}]
-set x_filter [expr {$caps_right + 3.0 + $ring_width + 1.5}]
-set x_zone [expr {$x_filter + 3.0}]
-resistor zone $high_po_size(discharge_dead_zone) $x_zone $y_res
-set half [expr {max([lindex $high_po_size(discharge_filter) 1], [lindex $high_po_size(discharge_dead_zone) 1]) / 2.0 + 2.15}]
-set ring_box(resistors) [list [expr {$x_filter - 1.5}] [expr {$y_res - $half - $ring_gap}] \
-    [expr {$x_zone + 1.5}] [expr {$y_res + $half + $ring_gap}]]
-ring p {*}$ring_box(resistors)
-
-place_rows [expr {$x_zone + 1.5 + $ring_width + 3.0}] \
-    [expr {$y_res - $half - $ring_gap - $ring_width - $row_space}]
-
-# R_F's lower end stands on the slope line, MP_SLOPE's gate line, which meets C_F's edge
+# C_F and R_F beside the copy row
 set first [lindex $placed(discharge_slope) 0]
 set y_line [expr {[lindex $unit($first) 1] + $row_half($first) - 0.165}]
-resistor filter $high_po_size(discharge_filter) $x_filter \
-    [expr {$y_line + [lindex $high_po_size(discharge_filter) 1] / 2.0 + 1.0}]
+lassign $ring_box(discharge_slope) slope_x1 - - slope_y2
+set x_filter [expr {$slope_x1 - 2 * $ring_width - 2.1 - [resistor_half $high_po_size(discharge_filter)]}]
+ringed_resistor filter $high_po_size(discharge_filter) $x_filter \
+    [expr {$y_line - [lindex $high_po_size(discharge_filter) 1] / 2.0 - 1.0}]
+lassign $mim_size(discharge_couple) couple_w couple_l
+set couple_x [expr {[lindex $ring_box(filter) 0] - $ring_width - 1.0 - $couple_w - 1.86}]
+set couple_y [expr {$slope_y2 + $ring_width + 1.6 - $couple_l - 0.4}]
+mim couple $mim_size(discharge_couple) $couple_x $couple_y
+
+# C_HOLD and R_DZ left of the wider rows above
+lassign $mim_size(discharge_hold) hold_w hold_l
+set hold_x [expr {-2.0 - $hold_w - 1.86}]
+mim hold $mim_size(discharge_hold) $hold_x [expr {$couple_y + $couple_l + 4.4}]
+set x_zone [expr {min($couple_x, $hold_x) - $ring_width - 1.0 - [resistor_half $high_po_size(discharge_dead_zone)]}]
+ringed_resistor zone $high_po_size(discharge_dead_zone) $x_zone \
+    [expr {$couple_y - 0.5 + [lindex $high_po_size(discharge_dead_zone) 1] / 2.0}]
 end_cell
 
 # CHARGE SENSOR
