@@ -210,7 +210,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - The slope copy lifts a small node (pd_in) into a native diode on a 5 V diode, and a native follower and master 8 x wider repeat that stack onto drv_pd, so MN_PD (28 units) mirrors the stack. R_z of 600 ohm in series with C_c. The copy doubled (9 to 11 uA) against a cancel of 1.3 x at ff_hot.
      - step and load_step at every corner and over 10 samples; the step deck's pd_delay_ns and pd_peak_ma; sensor_delay's 200 mV droop.
-     - Undershoot 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (was 256 / 295 / 287 / 221) and 223 / 238 / 257 / 190 mV extracted, so the row misses at ff_hot only and stays pending. The delay to 0.1 mA is 3.4 to 4.0 ns (schematic) against 1.5 ns aimed at; drawing puts 38 fF on pd_in, at 0.66 mV a fF (doc/attempts.md, 47 to 68).
+     - Undershoot 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (was 256 / 295 / 287 / 221) and 223 / 238 / 257 / 190 mV extracted, and 232 mV at ss_hot and 251 mV at ff_hot once the discharge sensor was redrawn with C_F beside the copy, so the row misses at ff_hot only, by 1 mV, and stays pending. The delay to 0.1 mA is 3.4 to 4.0 ns (schematic) against 1.5 ns aimed at; drawing puts 38 fF on pd_in, at 0.66 mV a fF (doc/attempts.md, 47 to 68).
    * - R29
      - Two of 90 samples at ff_hot drew up to 68.5 uA at rest with the charge sensor half-firing.
      - serious
@@ -228,7 +228,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - moderate
      - One table a cell of rows and the nets each row joins, drawn by one wiring pass; nets other than supplies and biases climb short risers beside their rows; R_z beside C_c; the copy, its driver and pd_in in one row group.
      - drc and lvs of the four analog configurations; each configuration's step row against the schematic.
-     - All four cells DRC-clean and LVS-matched. Drawing costs 32 mV of undershoot at ff_hot in the discharge sensor, 2 mV in ldo_pass_comp and 20 mV of overshoot in the charge sensor.
+     - All four cells DRC-clean and LVS-matched. Drawing costs 26 mV of undershoot at ff_hot in the discharge sensor (248 mV against 222 mV, after the redraw that moved C_F beside the copy), 2 mV in ldo_pass_comp and 20 mV of overshoot in the charge sensor.
    * - R34
      - The budget did not pay for a stronger copy: each uA in the copy cost 1.7 uA with its cancel.
      - serious

@@ -147,7 +147,7 @@ The design review's gate-path findings (R27, R34 to R38) replaced the attempts a
 
 Rest figures are `signoff sim signoff/ldo.toml rest --corner ff_hot --schematic`, with 6 samples up to attempt 62 and 30 from attempt 63, MN_PD's current and the input current less the load. With attempt 61 and the 1.05 Mohm divider the step bench read 209 to 230 mV over 10 samples at ss_hot and 182 to 205 mV at tt on the schematic, and load_step counted one firing an edge at every corner. 300 ohm of R_z fired MN_PD twice on the partial steps at ff_hot (load_step), and 600 ohm once, so 600 ohm stands.
 
-With attempt 64 the step bench reads 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (`signoff sim signoff/ldo.toml step --schematic --samples 0`), with 3.4 to 4.0 ns from the 20 mV crossing to 0.1 mA of pull-down and a peak of 1.18 to 1.31 mA, and 223 / 238 / 257 / 190 mV with the four cells extracted (`signoff sim signoff/ldo.toml step --samples 0`). Each cell's own configuration puts the cost of drawing at ff_hot on the discharge sensor (254 mV against 222 mV), with ldo_pass_comp at 224 mV and the charge sensor's overshoot 20 mV up (200 mV). The discharge sensor's extraction puts 38 fF of wiring on pd_in, a third of it between the copy's drain and source strips (pd_in to vin 11 fF, to vss 11 fF, to slope 6 fF), so moving tracks gains little: standing the diode bias at the other end of the cancel row took 1.6 fF off. The undershoot row stays missed at ff_hot, and the other three corners are met.
+With attempt 64 the step bench reads 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (`signoff sim signoff/ldo.toml step --schematic --samples 0`), with 3.4 to 4.0 ns from the 20 mV crossing to 0.1 mA of pull-down and a peak of 1.18 to 1.31 mA, and 223 / 238 / 257 / 190 mV with the four cells extracted (`signoff sim signoff/ldo.toml step --samples 0`). Each cell's own configuration puts the cost of drawing at ff_hot on the discharge sensor (254 mV against 222 mV), with ldo_pass_comp at 224 mV and the charge sensor's overshoot 20 mV up (200 mV). The discharge sensor's extraction puts 38 fF of wiring on pd_in, a third of it between the copy's drain and source strips (pd_in to vin 11 fF, to vss 11 fF, to slope 6 fF), so moving tracks gains little: standing the diode bias at the other end of the cancel row took 1.6 fF off. A last redraw put C_F and R_F beside the copy row and cut the metal1 on the copy's, the cancel's and the follower's strips back, which took pd_in to 32 fF (21 fF of it the drawn devices alone) and the discharge sensor's own row to 248 mV at ff_hot. With all four cells extracted the step bench then reads 232 mV at ss_hot and 251 mV at ff_hot. The undershoot row stays missed at ff_hot by 1 mV, and the other three corners are met.
 
 The gate path still waits. From the output's 20 mV crossing to 0.1 mA of gate pull-down the step bench reads 3.6 ns at tt, ff_hot and ss_cold and 4.4 ns at ss_hot, against 1.5 ns aimed at, and the sensor_delay block deck's 200 mV droop gives 4.0 to 5.1 ns. Most of it is the copy's climb past its cancel (about 9 mV of output fall at ff_hot at 1.3 x, more at the slow corners where the copy runs lower) and the stack's swing at pd_in from its rest to the current that MN_PD needs. The rest clamp cannot move pd_in closer, because the native follower leaks into MN_PD's gate at ff_hot.
 

@@ -181,7 +181,7 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 
 ## Limitations
 
-- The undershoot on a 0.1 to 10 mA step misses its 250 mV limit at ff_hot on the extracted core (257 mV), because MN_PD reaches 0.1 mA 3.4 to 4.0 ns after the output has fallen by 20 mV and drawing puts 38 fF on the driver's input node.
+- The undershoot on a 0.1 to 10 mA step misses its 250 mV limit at ff_hot on the extracted core (251 mV), because MN_PD reaches 0.1 mA 3.4 to 4.0 ns after the output has fallen by 20 mV and the drawn driver input node carries 32 fF.
 - Supply rejection at 1 MHz and 10 mA is 1.3 dB, because the loop gain is near unity there.
 - The output peaks at up to 2.03 V after the load-off step at ff_hot.
 - The real-number model misses the undershoot limit where the transistors do. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).

@@ -112,6 +112,7 @@ The circuit that followed the hand check takes R_z at 600 ohm, where the damping
 | hand check, as built with the discharge threshold at 600 ohm | 215 mV | 236 mV | 230 mV | |
 | step, schematic | 192 mV | 206 mV | 222 mV | 163 mV |
 | step, four cells extracted | 223 mV | 238 mV | 257 mV | 190 mV |
+| the same, discharge sensor redrawn with C_F beside the copy | | 232 mV | 251 mV | |
 | delay from the 20 mV crossing to 0.1 mA of pull-down, schematic | 3.6 ns | 4.0 ns | 3.7 ns | 3.4 ns |
 | peak pull-down current, schematic | 1.26 mA | 1.18 mA | 1.31 mA | 1.19 mA |
 
