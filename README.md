@@ -25,6 +25,8 @@ Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors.
 
 Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` in the work tree on commit 3d2bb8c (verdict SIGNOFF OPEN, 27 min on 8 cores, report in build/signoff/ldo/). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from that run's report, here and in doc/datasheet.md. The clean-clone `.ci/run` of the same sources is timed in doc/run_times.md.
 
+The table below has not yet been regenerated for the present circuit (R_z, the gate driver, MN_LV and the 1.05 Mohm divider): a clean-clone `.ci/run` of commit 2bb7e6c was started but had not finished its main configuration when this was written, so its report was not read. The present circuit's figures are in doc/attempts.md (attempts 47 to 68) and doc/design_review.rst (R27 to R38), from `signoff sim` runs that name their corners and say schematic or extracted.
+
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
