@@ -32,7 +32,7 @@ echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 
 * GATE PULL-DOWN ON THE LOAD-ON EDGE
-* MN_PD and MN_LV share pd_src, so this is the whole pull-down current on the gate
+* MN_PD alone, the slope path; MN_LV has its own source resistor
 let ipd = v(xdut.xcore.xcomp.pd_src)/(v(pd_copy)/1m)
 meas tran ipd_peak max ipd from=8u to=8.1u
 let pd_peak_ma = ipd_peak*1e3

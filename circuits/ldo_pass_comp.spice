@@ -18,7 +18,7 @@ XRZ gate cc_top vss sky130_fd_pr__res_high_po_5p73 l=9.3  $ 600 ohm
 * MN_PD is 28 units, because behind the driver its gate no longer loads the slope copy.
 * MN_LV, 14 x the level drive's master, carries the wake's level current on its own.
 XMPD gate drv_pd pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLV gate drv_lv pd_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLV gate drv_lv lv_src vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SOURCE
 * MP_SRC puts the discharge sensor's current straight onto VOUT, 50 x its master
@@ -54,4 +54,8 @@ XMRB1 replica nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58
 * drive itself, so its resistor is cut to 48 ohm to keep the slope stage's swing short.
 XRPD pd_src vss sky130_fd_pr__res_generic_po w=4 l=4
 XRSRC vin src_src sky130_fd_pr__res_generic_po w=2 l=4
+* MN_LV's own 1 kohm bounds the level drive when a wake from 0 V drives it full, where at
+* ff_hot it took the gate 0.3 V below its final value and VOUT peaked at 2.06 V extracted.
+* Its partial drive in a light wake at ss_cold, tens of uA, loses little.
+XRLV lv_src vss sky130_fd_pr__res_generic_po w=0.5 l=9.2  $ 1 kohm
 .ends ldo_pass_comp

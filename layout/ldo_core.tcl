@@ -98,6 +98,7 @@ array set size {
 array set resistor_size {
     pd_limit   {4 4}
     src_limit  {2 4}
+    lv_limit   {0.5 9.2}
 }
 array set high_po_size {
     discharge_filter     {0p69  9.4}
@@ -175,15 +176,21 @@ set cell_table(ldo_pass_comp) {
         vout    K s1@0.6
         drv_sk  K g+
     }
-    # MN_LV and MN_PD, drv_pd at the riser end
-    row pull_down p vss {D dummy_n05 V pull_down P pull_down} {D V P P D} {
-        pd_src  PV s0@-0.6
-        gate    PV s1@0.6
+    # MN_PD, drv_pd at the riser end
+    row pull_down p vss {D dummy_n05 P pull_down} {D P P D} {
+        pd_src  P s0@-0.6
+        gate    P s1@0.6
         drv_pd  P g+
-        drv_lv  V g-
     }
-    # the two poly source resistors, MN_PD's and MP_SRC's
+    # MN_LV on a source line of its own
+    row pull_level p vss {D dummy_n05 V pull_down} {D V D} {
+        lv_src  V s0@-0.6
+        gate    V s1@0.6
+        drv_lv  V g+
+    }
+    # the three poly source resistors, MN_LV's, MN_PD's and MP_SRC's
     place source_resistors
+    ends rlv {1 lv_src -1 vss}
     ends rpd {1 pd_src -1 vss}
     ends rsrc {1 src_src -1 vin}
     ring resistors vss metal2 top
@@ -1070,17 +1077,20 @@ proc cc_end {terminal net} {
     }
 }
 
-# The two generic poly source resistors side by side in a ring of their own at the
+# The three generic poly source resistors side by side in a ring of their own at the
 # current height; each end's via sits at its own height so their tracks pass each other
 proc source_resistors {} {
     lassign $::resistor_size(pd_limit) rpd_w rpd_l
     lassign $::resistor_size(src_limit) rsrc_w rsrc_l
-    set half [expr {max($rpd_l, $rsrc_l) / 2.0 + 2.15}]
+    lassign $::resistor_size(lv_limit) rlv_w rlv_l
+    set half [expr {max($rpd_l, $rsrc_l, $rlv_l) / 2.0 + 2.15}]
     set y [expr {$::y_cursor + $::row_space + $half + $::ring_gap + $::ring_width}]
     set ::y_cursor [expr {$y + $half + $::ring_gap + $::ring_width}]
     set x_rsrc [expr {$::rows_right - 2.0 - $rsrc_w / 2.0}]
     set x_rpd [expr {$x_rsrc - 6.0}]
-    foreach {name x w l end} [list rpd $x_rpd $rpd_w $rpd_l 1.625 rsrc $x_rsrc $rsrc_w $rsrc_l 0.625] {
+    set x_rlv [expr {$x_rpd - 6.0}]
+    foreach {name x w l end} [list rlv $x_rlv $rlv_w $rlv_l 0.625 rpd $x_rpd $rpd_w $rpd_l 1.625 \
+            rsrc $x_rsrc $rsrc_w $rsrc_l 0.625] {
         box values 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__res_generic_po $name w $w l $l guard 0
         select cell $name
@@ -1089,7 +1099,7 @@ proc source_resistors {} {
         select clear
         set ::poly($name) [list $x $y [expr {$l / 2.0 + $end}]]
     }
-    set ::ring_box(resistors) [list [expr {$x_rpd - $rpd_w / 2.0 - $::ring_gap - 1.0}] \
+    set ::ring_box(resistors) [list [expr {$x_rlv - $rlv_w / 2.0 - $::ring_gap - 1.0}] \
         [expr {$y - $half - $::ring_gap}] [expr {$x_rsrc + $rsrc_w / 2.0 + $::ring_gap + 1.0}] \
         [expr {$y + $half + $::ring_gap}]]
     ring p {*}$::ring_box(resistors)

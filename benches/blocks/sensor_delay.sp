@@ -22,11 +22,12 @@ XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_c
 .include ../source_resistors.inc
 
 .control
-save v(vout) v(fb) v(drv_pd) v(xcomp.pd_src) v(xcomp.src_src) v(vin) v(pd_copy) v(src_copy)
+save v(vout) v(fb) v(drv_pd) v(xcomp.pd_src) v(xcomp.lv_src) v(xcomp.src_src) v(vin) v(pd_copy) v(lv_copy) v(src_copy)
 tran 0.02n 800n 0 0.1n
 let r_pd = v(pd_copy)[0]/1m
 let r_src = v(src_copy)[0]/1m
-let ipd = v(xcomp.pd_src)/r_pd
+let r_lv = v(lv_copy)[0]/1m
+let ipd = v(xcomp.pd_src)/r_pd + v(xcomp.lv_src)/r_lv
 let isrc = (v(vin) - v(xcomp.src_src))/r_src
 
 * GATE CURRENT AFTER THE 20 MV CROSSING

@@ -22,7 +22,9 @@ XCOMP vin 0 gate vout drv_pd drv_lv drv_ch drv_sk drv_src nbias pbias ldo_pass_c
 dc VFB 1.21 1.0 -0.001
 let r_pd = v(pd_copy)[0]/1m
 let r_src = v(src_copy)[0]/1m
-let ipd = v(xcomp.pd_src)/r_pd
+let r_lv = v(lv_copy)[0]/1m
+* MN_PD and MN_LV together, the whole pull-down on the gate
+let ipd = v(xcomp.pd_src)/r_pd + v(xcomp.lv_src)/r_lv
 let isrc = (v(vin) - v(xcomp.src_src))/r_src
 let dz = 1.2 - v(fb)
 
