@@ -220,9 +220,9 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
    * - R30
      - At 0.1 mA the output sat 20 to 45 mV low for 4 to 6 us after a wake.
      - moderate
-     - The level drive pulls the gate through its own MN_LV behind a 0.5 uA surplus sink, with a copy of 6/0.8.
-     - Project row wake_light_time: wake at 0.1 mA within 2 us, every corner.
-     - 0.43 to 1.54 us at the four corners on the schematic (3.4 us with a 3 uA sink); the wake peak at ff_hot is 1.92 V at 1 mA.
+     - The level drive pulls the gate through its own MN_LV behind a 0.5 uA surplus sink, with a copy of 6/0.8. MN_LV has its own 1 kohm source resistor, because on MN_PD's 48 ohm a wake from 0 V peaked at 2.057 V at ff_hot on the extracted core.
+     - Project rows wake_light_time (wake at 0.1 mA within 2 us, every corner) and wake_peak_vout.
+     - 0.43 to 1.54 us at the four corners on the schematic (3.4 us with a 3 uA sink). With the resistor, on the extracted core, 0.63 to 1.67 us at 0.1 mA and a wake peak of 1.86 to 1.90 V at 1 mA.
    * - R32
      - The layout script repeated one wiring block a row, and every net left its row for a metal3 column.
      - moderate

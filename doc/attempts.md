@@ -162,6 +162,27 @@ After a re-enable from a charged output the gate starts at VIN. At 0.1 mA the le
 | 65 | surplus sink 0.5 uA, level drive 8/0.8 | 0.62 / 1.03 us | 0.95 us | 1.964 V |
 | 66 | surplus sink 0.5 uA, level drive 6/0.8 | 0.91 / 1.47 us | 1.07 us | 1.924 V, taken |
 
+## Wake peak with the core drawn (limit 1.98 V)
+
+The whole run on the redrawn discharge sensor read 2.057 V at ff_hot and 1 mA, against 1.905 V on the schematic. The waveforms of that wake (gate, drv_lv, drv_src, level and fb from a copy of the run folder of `signoff sim signoff/ldo.toml wake --corner ff_hot`) show the first wake from 0 V at fault. The level stage fires fully about 250 ns after EN, MN_LV takes the gate to 2.47 V against its final 2.77 V and MP_SRC turns fully on, so VOUT climbs at 40 to 60 mV/ns. drv_lv decays for about 30 ns after the level stage lets go, and VOUT peaks at 2.32 us. Putting any one cell back to its schematic gave 2.016 to 2.069 V, so the extra stop delay is spread over the four cells. Each change below was made on the extracted netlist in a copy of that run folder and of the ss_cold run folder at 0.1 mA, one at a time.
+
+| # | Change | Wake peak, ff_hot, 1 mA | Wake from a charged output, ss_cold, 0.1 mA |
+|---|---|---|---|
+| 1 | none, MN_LV (14 units) on MN_PD's 48 ohm | 2.057 V | 1.53 us |
+| 2 | MN_LV 12 units | 2.000 V | 1.65 us |
+| 3 | MN_LV 11 units | 1.970 V | |
+| 4 | MN_LV 10 units | 1.956 V | 1.80 us |
+| 5 | MN_LV 7 units | 1.906 V | 2.10 us |
+| 6 | level drive XM27 4/0.8 | 1.965 V | |
+| 7 | MN_LV removed | 1.854 V | |
+| 8 | MN_LV on a source resistor of its own, 48 ohm | 2.055 V | |
+| 9 | its own 300 ohm | 1.961 V | |
+| 10 | its own 1 kohm | 1.889 V | 1.66 us |
+| 11 | its own 3 kohm | 1.854 V | 1.85 us |
+| 12 | attempt 10 drawn, ldo_pass_comp redrawn (LVS and DRC clean) | 1.897 V | 1.67 us |
+
+Fewer units trade the ff_hot peak against the light wake at ss_cold one for one, because the full drive of a wake from 0 V and the partial drive of a light wake scale alike. A source resistor bounds only the full drive, where MN_LV carries hundreds of uA, and costs the light wake little at tens of uA, so attempt 12 stands. With it the whole wake row reads 1.86 to 1.90 V for the peak, 0.51 to 1.54 us at 1 mA and 0.63 to 1.67 us at 0.1 mA over the four corners, and load_step keeps its figures within 1 mV and one firing an edge (`signoff sim signoff/ldo.toml wake`, `load_step` and `step --samples 0` at each corner, extracted core).
+
 ## Unknown outputs after reset (limit 0)
 
 The reset test (logic/tb/trim_sar_reset_tb.sv, run by the trim_rtl bench in Icarus) powers trim_sar up with rst_n, clk, start and cmp unknown, applies reset and counts the outputs that are X or Z after it. It runs 33 cases, one with stored_code unknown and one for each of the 32 known codes. Each attempt below was run as that test in a scratch copy of the tree with the changed trim_sar.

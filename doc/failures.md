@@ -64,6 +64,7 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 - **Slope copy above its cancel.** A cancel of 1.1 x the copy's rest current gave 195 mV of undershoot at ss_hot, but at ff_hot the copy runs 11% higher with 3.3 V across it, passed the cancel at rest and lifted VOUT 50 mV. Fix: the cancel sinks 1.3 x the copy's rest current at ff_hot, which costs about 10 mV of undershoot at ss_hot.
 - **Slope copy above its cancel over mismatch.** With the cancel as one device of three multiples (one mismatch draw) and a 1.5/2 diode bias, one sample of 30 at ff_hot lifted pd_in once the slope stage armed, so MN_PD pulled the gate, the charge sensor fought it and the regulator drew 483 uA (rest bench). Fix: three separate cancel units and a 6/8 diode bias, after which the 30 samples read 50 to 58 uA.
 - **Slow wake at light load.** With the level drive moved onto MN_LV behind a 3 uA surplus sink, a re-enable from a charged output at 0.1 mA took 3.4 us, because the level stage settles where MP_SRC carries the load and its copy never passes the sink, so the amplifier slews the gate down from VIN alone. Fix: a 0.5 uA sink and a level drive of 6/0.8, which wake in 1.5 us or less at 0.1 mA and keep the peak at 1.924 V at ff_hot.
+- **Wake peak with the core drawn.** With MN_LV on MN_PD's 48 ohm, a wake from 0 V at ff_hot took the gate 0.3 V below its final value and VOUT peaked at 2.057 V on the extracted core (1.905 V on the schematic), because the drawn cells stop the level stage a few ns later while VOUT climbs at 40 to 60 mV/ns (wake bench, ff_hot). Fewer MN_LV units slowed the light wake at ss_cold as much as they lowered the peak. Fix: MN_LV's own 1 kohm source resistor, which bounds the full drive only (1.897 V, and 1.67 us for the light wake at ss_cold).
 - **Cascode on the slope copy.** A PMOS cascode between the copy and pd_in, meant to hide the copy's drain capacitance, made the undershoot 20 mV worse at ss_hot. Its own source node had to move first at the copy's rest current. It was not kept.
 
 ## Drawn core
