@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +15,9 @@ CODE_BITS = 5
 TEMPLATE = Path("benches/trim.sp.in")
 TOP_NETLIST = Path("circuits/ldo_top.spice")
 LOGIC_IMAGE = Path("build/logic/trim_sar_cosim.vvp")
+# ngspice lower-cases a .model's sim_args, so a path with capitals (a mktemp clone) is
+# never found. The image is copied into the run folder and named from there.
+LOCAL_IMAGE = "trim_sar_cosim.vvp"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -326,6 +330,8 @@ def main():
     folder = setup["folder"]
     vddl = setup["vddl"]
     (folder / ".spiceinit").write_text(SPICEINIT)
+    shutil.copyfile(setup["logic"], folder / LOCAL_IMAGE)
+    setup["logic"] = LOCAL_IMAGE
     template = setup["template"].read_text()
     names = [name for name, _ in JUDGE_LOADS] + ["untrimmed"]
 

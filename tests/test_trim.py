@@ -189,3 +189,11 @@ def test_dc_deck_codes_and_loads():
 def test_unfilled_field_fails():
     with pytest.raises(trim.TrimError, match="@VIN@"):
         trim.render("v1 a 0 @VIN@", {})
+
+
+def test_trim_deck_names_the_image_in_lower_case():
+    # ngspice lower-cases sim_args, so the deck must name the run folder's own copy
+    template = (ROOT / "benches" / "trim.sp.in").read_text()
+    deck = trim.trim_deck(template, {**SETUP, "logic": trim.LOCAL_IMAGE})
+    assert f'sim_args=["{trim.LOCAL_IMAGE}"]' in deck
+    assert trim.LOCAL_IMAGE == trim.LOCAL_IMAGE.lower() and "/" not in trim.LOCAL_IMAGE
