@@ -13,8 +13,12 @@ NOMINAL_V = 1.8
 LIGHT_LOAD = 100e-6
 HEAVY_LOAD = 10e-3
 BOOST_TEST = 20e-6           # sink on the amplifier tail for the boosted sweep, A
-CAP_FREQUENCY = 10e6         # node capacitances, Hz
+CAP_FREQUENCY = 10e6         # output node capacitance, Hz
+CAP_LOW = 1e6                # gate node admittance, below the zero of R_z and C_c, Hz
+CAP_HIGH = 30e6              # and near it, Hz
 FB_STEP = (100e-9, 101e-9, 0.01, 1.5e-6)   # VOUT step for the divider: start, end, size, stop
+DIVIDER_CODE_STEP = (16, 24, 100e-9, 100.1e-9, 1.2e-6)   # code step with VOUT held: from, to, start, end, stop
+DIVIDER_CODE_WINDOW = 1e-6   # span of the code step fit, s
 
 TEMPLATES = Path("benches")
 TOP_NETLIST = Path("circuits/ldo_top.spice")
@@ -293,6 +297,59 @@ def fit_feedback(time, vout, fb, start, end):
     return first, final, tau
 
 
+def series_branch(omega, capacitor, resistor):
+    return 1j * omega * capacitor / (1 + 1j * omega * capacitor * resistor)
+
+
+def fit_gate_node(low, high, coupling):
+    """C_GS, C_GD, C_C and R_Z from (frequency, admittance) pairs: the gate's own admittance at a low and a
+    high frequency with VOUT held, and the gate current per volt of VOUT at the low one with fb held.
+    The high point gives the series branch once the total capacitance is known from the low one, and the
+    low point's share of that branch is taken off again, so a few passes settle both."""
+    (f_low, y_low), (f_high, y_high), (f_coupling, y_coupling) = low, high, coupling
+    if not f_high > 3 * f_low > 0:
+        raise ModelError("gate admittance frequencies are not a low and a high one")
+    w_low, w_high, w_coupling = (2 * math.pi * f for f in (f_low, f_high, f_coupling))
+    conductance, total = y_low.real, y_low.imag / w_low
+    for _ in range(5):
+        branch = y_high - conductance
+        lost = w_high * total - branch.imag
+        if not (lost > 0 and branch.real > 0):
+            raise ModelError("gate admittance shows no resistor in series with C_c")
+        reactive = branch.real ** 2 / lost
+        miller = (lost + reactive) / w_high
+        zero = branch.real / (branch.real ** 2 + reactive ** 2)
+        share = series_branch(w_low, miller, zero)
+        conductance = y_low.real - share.real
+        total = miller + (y_low.imag - share.imag) / w_low
+    direct = (y_coupling - series_branch(w_coupling, miller, zero)).imag / w_coupling
+    ground = total - miller - direct
+    if min(ground, direct, miller) <= 0:
+        raise ModelError(f"gate node fit gives C_GS {ground:.3g}, C_GD {direct:.3g}, C_C {miller:.3g} F")
+    return ground, direct, miller, zero
+
+
+def fit_code_step(time, fb, before, after, end, tau, window=DIVIDER_CODE_WINDOW):
+    """Share of a code step that fb takes at once, with the rest settling through tau as in the model,
+    fitted over a window from fb after a code change at time end with VOUT held. before and after are
+    fb's resistive values at the two codes. The first 2 ns are left out, because the tree's charge
+    injection kicks fb against the step there. Returns the share and the rms misfit in shares."""
+    time = np.asarray(time, dtype=float)
+    size = after - before
+    if abs(size) < 1e-4:
+        raise ModelError("code step record holds no step in the resistive ratio")
+    if time[0] > end or time[-1] < end + window:
+        raise ModelError("code step record is too short")
+    grid = np.arange(end + 2e-9, end + window, 1e-9)
+    response = (np.interp(grid, time, fb) - before) / size
+    late = np.exp(-(grid - end) / tau)
+    share = float(np.dot(late, response - 1.0 + late) / np.dot(late, late))
+    misfit = float(np.sqrt(np.mean((response - 1.0 + late - share * late) ** 2)))
+    if not 0 <= share < 1:
+        raise ModelError(f"code step's share at once {share:.3g} is not between 0 and 1")
+    return share, misfit
+
+
 def fit_clamp(vsg, current):
     """MP_CH limit, and the V_SG where the clamp closes and over which it opens, from 10 and 90% of the limit."""
     order = np.argsort(vsg)
@@ -335,10 +392,12 @@ def first_order(drive, decay, start=0.0, chunk=256):
 
 def slope_stage(params, move_record, step):
     """Gate current of a slope stage for an output move record (positive towards firing)."""
-    keep, fast, hold, level, knee, gain, lag = params
+    keep, fast, hold, level, knee, gain, lag, delay = params
     change = np.diff(np.asarray(move_record, dtype=float), prepend=move_record[0])
     move = first_order((1.0 - keep) * change, 1.0 - step / fast) + first_order(keep * change, 1.0 - step / hold)
     target = threshold_current(move, level, knee, gain)
+    samples = np.arange(len(target), dtype=float)
+    target = np.interp(samples - delay / step, samples, target, left=0.0)
     return first_order(target * step / lag, 1.0 - step / lag)
 
 
@@ -391,7 +450,7 @@ def nelder_mead(cost, start, spread, iterations):
     return points[best], values[best]
 
 
-SLOPE_START = (0.4, 15e-9, 100e-9, 0.08, 0.03, 4e-3, 1.3e-9)
+SLOPE_START = (0.4, 15e-9, 100e-9, 0.08, 0.03, 4e-3, 1.3e-9, 1e-9)
 
 
 def slope_from_vector(vector):
@@ -407,7 +466,7 @@ def fit_slope(windows, step=FIT_STEP, start=SLOPE_START):
 
     def cost(vector):
         params = slope_from_vector(vector)
-        if min(params[1], params[2], params[6]) < 4 * step or params[4] < 1e-3:
+        if min(params[1], params[2], params[6]) < 4 * step or params[4] < 1e-3 or params[7] > 10e-9:
             return 1e9
         return sum(float(np.sum((slope_stage(params, move, step) - current) ** 2))
                    for move, current in windows) / scale ** 2
@@ -605,17 +664,17 @@ def code_step_deck(setup, falling):
 # MODEL RUN
 
 PARAMETER_ORDER = (
-    "C_GS", "C_C", "C_OUT", "PASS_IS", "PASS_VT", "PASS_SLOPE", "PASS_LAMBDA", "PASS_VSD",
+    "C_GS", "C_GD", "C_C", "R_Z", "C_OUT", "PASS_IS", "PASS_VT", "PASS_SLOPE", "PASS_LAMBDA", "PASS_VSD",
     "AMP_TAIL", "AMP_VLIN", "AMP_VLIN_POWER", "AMP_OFFSET", "AMP_GOUT", "AMP_VG",
-    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_TAU",
+    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_TAU", "DIV_CODE_SHARE",
     "DIS_DELAY", "DIS_LAG", "DIS_PD_REST", "DIS_SRC_REST", "DIS_PD_DZ", "DIS_PD_G", "DIS_PD_KNEE", "DIS_PD_LIMIT", "DIS_SRC_DZ", "DIS_SRC_G", "DIS_SRC_KNEE", "DIS_SRC_LIMIT",
     "DIS_BOOST_DZ", "DIS_BOOST_G", "DIS_BOOST_KNEE", "DIS_BOOST_LIMIT",
     "DIS_SLOPE_KEEP", "DIS_SLOPE_FAST", "DIS_SLOPE_HOLD", "DIS_SLOPE_TH", "DIS_SLOPE_KNEE", "DIS_SLOPE_G",
-    "DIS_SLOPE_LAG", "DIS_GATE_LIMIT",
+    "DIS_SLOPE_LAG", "DIS_SLOPE_DELAY", "DIS_GATE_LIMIT",
     "CHG_DELAY", "CHG_LAG", "CHG_CH_REST", "CHG_SK_REST", "CHG_CH_DZ", "CHG_CH_G", "CHG_CH_KNEE", "CHG_CH_LIMIT", "CHG_SK_DZ", "CHG_SK_G", "CHG_SK_KNEE", "CHG_SK_LIMIT",
     "CHG_BOOST_DZ", "CHG_BOOST_G", "CHG_BOOST_KNEE", "CHG_BOOST_LIMIT",
     "CHG_SLOPE_KEEP", "CHG_SLOPE_FAST", "CHG_SLOPE_HOLD", "CHG_SLOPE_TH", "CHG_SLOPE_KNEE", "CHG_SLOPE_G",
-    "CHG_SLOPE_LAG", "CHG_GATE_LIMIT", "CHG_CLAMP_VSG", "CHG_CLAMP_SOFT",
+    "CHG_SLOPE_LAG", "CHG_SLOPE_DELAY", "CHG_GATE_LIMIT", "CHG_CLAMP_VSG", "CHG_CLAMP_SOFT",
 )
 
 
@@ -675,28 +734,45 @@ def fit_corner(setup, report):
     fb_start, fb_end, fb_size, fb_stop = FB_STEP
     text = run_deck(render(setup["templates"]["nodes"], {
         **base, "TOP": setup["top"], "GATE_LIGHT": f"{gate_light:.6f}", "GATE_HEAVY": f"{gate_heavy:.6f}",
-        "FREQUENCY": f"{CAP_FREQUENCY:.6g}", "FB_STEP_AT": f"{fb_start:.6g}", "FB_STEP_END": f"{fb_end:.6g}",
+        "FREQUENCY": f"{CAP_FREQUENCY:.6g}", "CAP_LOW": f"{CAP_LOW:.6g}", "CAP_HIGH": f"{CAP_HIGH:.6g}",
+        "FB_STEP_AT": f"{fb_start:.6g}", "FB_STEP_END": f"{fb_end:.6g}",
         "FB_STEP_TO": f"{NOMINAL_V + fb_size:.6g}", "FB_STOP": f"{fb_stop:.6g}"}), folder, "nodes")
-    names = [f"mdl_{kind}_{load}" for load in ("light", "heavy") for kind in ("c_gate", "c_miller", "c_out")]
-    nodes = parse_values(text, names + ["mdl_vref_current"])
+    loads = ("light", "heavy")
+    names = [f"mdl_gate_{part}_{point}_{load}" for load in loads for point in ("low", "high") for part in "gc"]
+    names += [f"mdl_coupling_{part}_{load}" for load in loads for part in "gc"]
+    nodes = parse_values(text, names + [f"mdl_c_out_{load}" for load in loads] + ["mdl_vref_current"])
     report["vref_current"] = nodes["mdl_vref_current"]
-    miller = [nodes[f"mdl_c_miller_{load}"] for load in ("light", "heavy")]
-    ground = [nodes[f"mdl_c_gate_{load}"] - nodes[f"mdl_c_miller_{load}"] for load in ("light", "heavy")]
-    output = [nodes[f"mdl_c_out_{load}"] for load in ("light", "heavy")]
-    if min(miller + ground + output) <= 0:
-        raise ModelError("a node capacitance came out negative")
-    params.update(C_GS=float(np.mean(ground)), C_C=float(np.mean(miller)), C_OUT=float(np.mean(output)))
+    output = [nodes[f"mdl_c_out_{load}"] for load in loads]
+    if min(output) <= 0:
+        raise ModelError("the output node capacitance came out negative")
+
+    def admittance(name, frequency):
+        return frequency, complex(nodes[name.format("g")], 2 * math.pi * frequency * nodes[name.format("c")])
+
+    gate_fits = [fit_gate_node(admittance(f"mdl_gate_{{}}_low_{load}", CAP_LOW),
+                               admittance(f"mdl_gate_{{}}_high_{load}", CAP_HIGH),
+                               admittance(f"mdl_coupling_{{}}_{load}", CAP_LOW)) for load in loads]
+    ground, direct, miller, zero = (float(np.mean(values)) for values in zip(*gate_fits))
+    params.update(C_GS=ground, C_GD=direct, C_C=miller, R_Z=zero, C_OUT=float(np.mean(output)))
     step = read_table(folder / "nodes_fb.txt", ["v(vout)", "v(fb)"])
     first, _, tau = fit_feedback(step["scale"], step["v(vout)"], step["v(fb)"], fb_start, fb_end)
     params.update(DIV_CAP_RATIO=first, DIV_TAU=tau)
 
     # Divider law
-    run_deck(render(setup["templates"]["divider"], base), folder, "divider")
+    code_from, code_to, code_at, code_end, code_stop = DIVIDER_CODE_STEP
+    run_deck(render(setup["templates"]["divider"], {
+        **base, "CODE_FROM": code_from, "CODE_TO": code_to, "CODE_AT": f"{code_at:.6g}",
+        "CODE_END": f"{code_end:.6g}", "CODE_STOP": f"{code_stop:.6g}"}), folder, "divider")
     divider = read_table(folder / "divider.txt", ["ratio", "string"])
     ratio_0, ratio_step, misfit = fit_ratio(divider["scale"], divider["ratio"])
     params.update(DIV_RATIO_0=ratio_0, DIV_RATIO_STEP=ratio_step,
                   DIV_RES=NOMINAL_V / float(np.mean(divider["string"])))
     report["divider_misfit_lsb"] = misfit
+    code = read_table(folder / "divider_code.txt", ["v(fb)"])
+    before, after = (NOMINAL_V * float(np.interp(tap, divider["scale"], divider["ratio"]))
+                     for tap in (code_from, code_to))
+    params["DIV_CODE_SHARE"], report["divider_code_misfit"] = fit_code_step(
+        code["scale"], code["v(fb)"], before, after, code_end, params["DIV_TAU"])
 
     # Amplifier
     run_deck(render(setup["templates"]["amp"], {**base, "GATE_REST": f"{gate_light:.6f}",
@@ -778,7 +854,7 @@ def fit_sensor(folder, sensor, params, report, share=1.0):
     windows = [(resample(time, move, start - 2e-9, SLOPE_WINDOW), resample(time, gate, start - 2e-9, SLOPE_WINDOW))
                for start, *_ in SLOPE_SEGMENTS]
     slope, misfit = fit_slope(windows)
-    for name, value in zip(("KEEP", "FAST", "HOLD", "TH", "KNEE", "G", "LAG"), slope):
+    for name, value in zip(("KEEP", "FAST", "HOLD", "TH", "KNEE", "G", "LAG", "DELAY"), slope):
         params[f"{prefix}_SLOPE_{name}"] = value
     report[f"{sensor}_slope_misfit_ua"] = misfit * max(float(np.max(current)) for _, current in windows) * 1e6
 
@@ -873,10 +949,15 @@ def main():
     print(f"divider_misfit_lsb = {report['divider_misfit_lsb']:.3f}")
     print(f"model_vout_light_v = {step['model_v_start']:.4f}")
     print(f"c_gs_pf = {params['C_GS'] * 1e12:.3f}")
+    print(f"c_gd_pf = {params['C_GD'] * 1e12:.3f}")
     print(f"c_c_pf = {params['C_C'] * 1e12:.3f}")
+    print(f"r_z_ohm = {params['R_Z']:.1f}")
+    print(f"divider_code_share = {params['DIV_CODE_SHARE']:.3f}")
+    print(f"divider_code_misfit = {report['divider_code_misfit']:.3f}")
     print(f"amp_gm_us = {report['amp_gm_us']:.2f}")
     print(f"discharge_slope_gain_ms = {params['DIS_SLOPE_G'] * 1e3:.3f}")
     print(f"discharge_slope_threshold_mv = {params['DIS_SLOPE_TH'] * 1e3:.1f}")
+    print(f"discharge_slope_delay_ns = {params['DIS_SLOPE_DELAY'] * 1e9:.2f}")
     print(f"discharge_slope_misfit_ua = {report['discharge_slope_misfit_ua']:.1f}")
 
 

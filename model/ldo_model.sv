@@ -1,4 +1,4 @@
-// Real-number model of the regulator on the two-node charge balance of its gate and output.
+// Real-number model of the regulator on the charge balance of its gate, Miller capacitor and output.
 `timescale 1ns / 1ps
 
 module ldo_model #(
@@ -6,7 +6,9 @@ module ldo_model #(
 
     // NODES
     parameter real C_GS = 2.171e-12,           // gate to ground, F (model_nodes)
-    parameter real C_C = 8.639e-12,            // gate to output, F (model_nodes)
+    parameter real C_GD = 0.5e-12,             // gate straight to output, F (model_nodes)
+    parameter real C_C = 8.639e-12,            // Miller capacitor, cc_top to output, F (model_nodes)
+    parameter real R_Z = 600.0,                // zero resistor, gate to cc_top, ohm (model_nodes)
     parameter real C_OUT = 2.908e-12,          // output pin to ground besides the load, F (model_nodes)
     parameter real C_L = 200e-12,              // load capacitor, F (bench load)
     parameter real R_WIRE = 0.5,               // wire from the pin to the load, ohm (bench load)
@@ -32,6 +34,7 @@ module ldo_model #(
     parameter real DIV_RES = 299.7e3,          // string resistance, ohm (model_divider)
     parameter real DIV_CAP_RATIO = 0.6932,     // share of a fast vout move seen at fb (model_nodes)
     parameter real DIV_TAU = 219.4e-9,         // settling of fb to the resistive ratio, s (model_nodes)
+    parameter real DIV_CODE_SHARE = 0.2,       // share of a code step seen at fb at once (model_divider)
 
     // DISCHARGE SENSOR LEVEL STAGE, ERRORS AT FB
     parameter real DIS_DELAY = 9.5e-9,         // delay, s (model_discharge)
@@ -59,6 +62,7 @@ module ldo_model #(
     parameter real DIS_SLOPE_KNEE = 0.03104,   // width of the threshold, V (model_discharge)
     parameter real DIS_SLOPE_G = 5.093e-3,     // gain onto the gate, S (model_discharge)
     parameter real DIS_SLOPE_LAG = 1.385e-9,   // lag, s (model_discharge)
+    parameter real DIS_SLOPE_DELAY = 1e-9,     // delay ahead of the lag, s (model_discharge)
     parameter real DIS_GATE_LIMIT = 7.271e-3,  // MN_PD limit, A (model_pass_comp)
 
     // CHARGE SENSOR LEVEL STAGE, ERRORS AT FB
@@ -87,6 +91,7 @@ module ldo_model #(
     parameter real CHG_SLOPE_KNEE = 9.828e-3,  // width of the threshold, V (model_charge)
     parameter real CHG_SLOPE_G = 0.03592,      // gain onto the gate, S (model_charge)
     parameter real CHG_SLOPE_LAG = 3.528e-9,   // lag, s (model_charge)
+    parameter real CHG_SLOPE_DELAY = 1e-9,     // delay ahead of the lag, s (model_charge)
     parameter real CHG_GATE_LIMIT = 4.056e-3,  // MP_CH limit, A (model_pass_comp)
     parameter real CHG_CLAMP_VSG = 0.9227,     // V_SG at which the MP_CH clamp closes, V (model_pass_comp)
     parameter real CHG_CLAMP_SOFT = 1.101      // V_SG over which the clamp opens, V (model_pass_comp)
@@ -105,11 +110,15 @@ module ldo_model #(
     // STATE
     real v_load;
     real v_gate;
+    real v_top;                            // cc_top, between R_Z and C_C, V
     real v_fb;
+    logic [4:0] v_code;
     real v_pin_last;
     real dv_load;                          // slope of the load voltage over the last step, V/s
     real dis_history [HISTORY];            // past errors at fb, V
     real chg_history [HISTORY];
+    real dis_target_history [HISTORY];    // past slope stage targets, A
+    real chg_target_history [HISTORY];
     int unsigned now;
     real dis_level, chg_level;             // level stages, delayed and lagged error at fb, V
     real dis_fast, dis_hold;               // slope stages, recovering output move, V
@@ -208,17 +217,18 @@ module ldo_model #(
 
     // INTEGRATION STEP
     always @(posedge clk) begin : step
-        real load, pin, gate, fb, slope, move;
-        real dis_l, chg_l, dis_f, dis_h, chg_f, chg_h, dis_i, chg_i;
+        real load, pin, gate, top, fb, slope, move;
+        real dis_l, chg_l, dis_f, dis_h, chg_f, chg_h, dis_i, chg_i, dis_t, chg_t;
         real error, tail, clamp;
         real i_pd, i_src, i_ch, i_sk;
-        real i_gate, i_out;
+        real i_gate, i_out, i_zero;
         real c_gate, c_out, det, dv_gate, dv_out;
 
         // State, or the DC point on the first step
         if (started) begin
             load = v_load;
             gate = v_gate;
+            top = v_top;
             fb = v_fb;
             slope = dv_load;
             dis_l = dis_level;
@@ -232,6 +242,7 @@ module ldo_model #(
         end else begin
             load = dc_pin(vin, vref, iload, code) - R_WIRE * iload;
             gate = dc_gate(vin, vref, iload, code);
+            top = gate;
             fb = ratio(code) * (load + R_WIRE * iload);
             slope = 0.0;
             dis_l = 0.0;
@@ -258,9 +269,11 @@ module ldo_model #(
         dis_h = dis_h - DIS_SLOPE_KEEP * move - dis_h * DT / DIS_SLOPE_HOLD;
         chg_f = chg_f + (1.0 - CHG_SLOPE_KEEP) * move - chg_f * DT / CHG_SLOPE_FAST;
         chg_h = chg_h + CHG_SLOPE_KEEP * move - chg_h * DT / CHG_SLOPE_HOLD;
-        dis_i = dis_i + (threshold(dis_f + dis_h, DIS_SLOPE_TH, DIS_SLOPE_KNEE, DIS_SLOPE_G) - dis_i)
+        dis_t = threshold(dis_f + dis_h, DIS_SLOPE_TH, DIS_SLOPE_KNEE, DIS_SLOPE_G);
+        chg_t = threshold(chg_f + chg_h, CHG_SLOPE_TH, CHG_SLOPE_KNEE, CHG_SLOPE_G);
+        dis_i = dis_i + (dis_target_history[(now + HISTORY - delay_steps(DIS_SLOPE_DELAY)) % HISTORY] - dis_i)
                         * DT / DIS_SLOPE_LAG;
-        chg_i = chg_i + (threshold(chg_f + chg_h, CHG_SLOPE_TH, CHG_SLOPE_KNEE, CHG_SLOPE_G) - chg_i)
+        chg_i = chg_i + (chg_target_history[(now + HISTORY - delay_steps(CHG_SLOPE_DELAY)) % HISTORY] - chg_i)
                         * DT / CHG_SLOPE_LAG;
 
         // Sensor outputs
@@ -283,26 +296,34 @@ module ldo_model #(
         i_out = pass_current(vin - gate, vin - pin) + i_src - i_sk - pin / DIV_RES - iload;
 
         // Charge balance
-        // (C_GS + C_C) dVg - C_C dVo = i_gate and (C_L + C_OUT + C_C) dVo - C_C dVg = i_out
-        c_gate = C_GS + C_C;
-        c_out = C_L + C_OUT + C_C;
-        det = c_gate * c_out - C_C * C_C;
-        dv_gate = (c_out * i_gate + C_C * i_out) / det;
-        dv_out = (C_C * i_gate + c_gate * i_out) / det;
+        // (C_GS + C_GD) dVg - C_GD dVo = i_gate - i_z, (C_L + C_OUT + C_GD) dVo - C_GD dVg = i_out + i_z
+        // and C_C (dVt - dVo) = i_z, with i_z = (Vg - Vt) / R_Z through the zero resistor
+        i_zero = (gate - top) / R_Z;
+        c_gate = C_GS + C_GD;
+        c_out = C_L + C_OUT + C_GD;
+        det = c_gate * c_out - C_GD * C_GD;
+        dv_gate = (c_out * (i_gate - i_zero) + C_GD * (i_out + i_zero)) / det;
+        dv_out = (C_GD * (i_gate - i_zero) + c_gate * (i_out + i_zero)) / det;
+        top = top + (dv_out + i_zero / C_C) * DT;
         gate = gate + dv_gate * DT;
         if (gate > vin) gate = vin;
         if (gate < 0.0) gate = 0.0;
 
-        // Divider
+        // Divider, with the share of a code step that reaches fb at once
+        if (started && code != v_code) fb = fb + DIV_CODE_SHARE * (ratio(code) - ratio(v_code)) * pin;
         fb = fb + DIV_CAP_RATIO * dv_out * DT + (ratio(code) * pin - fb) * DT / DIV_TAU;
 
         v_load <= load + dv_out * DT;
         v_gate <= gate;
+        v_top <= top;
         v_fb <= fb;
+        v_code <= code;
         v_pin_last <= pin;
         dv_load <= dv_out;
         dis_history[now] <= error;
         chg_history[now] <= -error;
+        dis_target_history[now] <= dis_t;
+        chg_target_history[now] <= chg_t;
         now <= (now + 1) % HISTORY;
         dis_level <= dis_l;
         chg_level <= chg_l;

@@ -183,6 +183,55 @@ def test_feedback_step_known_answer():
         model.fit_feedback(time, np.full(len(time), 1.8), fb, 100e-9, 101e-9)
 
 
+def gate_node(frequency, ground=1.6e-12, direct=0.5e-12, miller=8.5e-12, zero=600.0, conductance=0.1e-6):
+    omega = 2 * np.pi * frequency
+    branch = model.series_branch(omega, miller, zero)
+    return (frequency, conductance + 1j * omega * (ground + direct) + branch), (frequency, 1j * omega * direct + branch)
+
+
+def test_gate_node_fit_known_answer():
+    (low, coupling), (high, _) = gate_node(1e6), gate_node(30e6)
+    ground, direct, miller, zero = model.fit_gate_node(low, high, coupling)
+    assert ground == pytest.approx(1.6e-12, rel=0.01)
+    assert direct == pytest.approx(0.5e-12, rel=0.02)
+    assert miller == pytest.approx(8.5e-12, rel=0.005)
+    assert zero == pytest.approx(600.0, rel=0.005)
+
+
+def test_gate_node_fit_refuses_wrong_sign_swapped_points_and_no_resistor():
+    (low, coupling), (high, _) = gate_node(1e6), gate_node(30e6)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node((low[0], -low[1]), (high[0], -high[1]), coupling)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node(high, low, coupling)
+    (low, coupling), (high, _) = gate_node(1e6, zero=0.0), gate_node(30e6, zero=0.0)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node(low, high, coupling)
+
+
+def test_code_step_known_answer_both_ways():
+    time = np.arange(0, 1.2e-6, 0.5e-9)
+    elapsed = np.clip(time - 100.1e-9, 0, None)
+    for before, after in ((1.2011, 1.1700), (1.1700, 1.2011)):
+        fb = np.where(time < 100.1e-9, before,
+                      before + (after - before) * (1 - 0.8 * np.exp(-elapsed / 300e-9)))
+        share, misfit = model.fit_code_step(time, fb, before, after, 100.1e-9, 300e-9)
+        assert share == pytest.approx(0.2, abs=0.005)
+        assert misfit < 1e-3
+
+
+def test_code_step_refuses_no_step_short_record_and_wrong_sign():
+    time = np.arange(0, 1.2e-6, 0.5e-9)
+    elapsed = np.clip(time - 100.1e-9, 0, None)
+    fb = 1.2011 - 0.0311 * np.where(time < 100.1e-9, 0.0, 1 - 0.8 * np.exp(-elapsed / 300e-9))
+    with pytest.raises(model.ModelError, match="no step"):
+        model.fit_code_step(time, fb, 1.2011, 1.2011, 100.1e-9, 300e-9)
+    with pytest.raises(model.ModelError, match="too short"):
+        model.fit_code_step(time[:1000], fb[:1000], 1.2011, 1.1700, 100.1e-9, 300e-9)
+    with pytest.raises(model.ModelError, match="share"):
+        model.fit_code_step(time, fb, 1.1700, 1.2011, 100.1e-9, 300e-9)
+
+
 def test_clamp_known_answer():
     vsg = np.arange(0.3, 2.0, 0.005)
     current = 2e-3 * np.clip((vsg - 0.8) / 0.4, 0, 1)
@@ -204,15 +253,16 @@ def test_first_order_known_answer():
 
 
 def test_slope_stage_fit_recovers_its_own_parameters():
-    truth = (0.25, 2e-9, 250e-9, 0.05, 0.006, 14e-3, 4.4e-9)
+    truth = (0.25, 2e-9, 250e-9, 0.05, 0.006, 14e-3, 4.4e-9, 2e-9)
     step = model.FIT_STEP
     windows = []
     for size, fall in ((0.1, 4e-9), (0.2, 6e-9), (0.3, 10e-9)):
         time = np.arange(0, model.SLOPE_WINDOW, step)
         move = size * np.clip((time - 2e-9) / fall, 0, 1) * np.clip(1 - (time - 2e-9 - fall) / 20e-9, 0, 1)
         windows.append((move, model.slope_stage(truth, move, step)))
-    params, misfit = model.fit_slope(windows, start=(0.4, 4e-9, 100e-9, 0.06, 0.01, 10e-3, 3e-9))
+    params, misfit = model.fit_slope(windows, start=(0.4, 4e-9, 100e-9, 0.06, 0.01, 10e-3, 3e-9, 1e-9))
     assert misfit < 0.02
+    assert params[7] == pytest.approx(2e-9, abs=0.3e-9)
     for size, fall in ((0.25, 8e-9),):
         time = np.arange(0, model.SLOPE_WINDOW, step)
         move = size * np.clip((time - 2e-9) / fall, 0, 1)
