@@ -17,8 +17,8 @@ CAP_FREQUENCY = 10e6         # output node capacitance, Hz
 CAP_LOW = 1e6                # gate node admittance, below the zero of R_z and C_c, Hz
 CAP_HIGH = 30e6              # and near it, Hz
 FB_STEP = (100e-9, 101e-9, 0.01, 1.5e-6)   # VOUT step for the divider: start, end, size, stop
-DIVIDER_CODE_STEP = (16, 24, 100e-9, 100.1e-9, 1.2e-6)   # code step with VOUT held: from, to, start, end, stop
-DIVIDER_CODE_WINDOW = 1e-6   # span of the code step fit, s
+DIVIDER_CODE_STEP = (16, 24, 100e-9, 100.1e-9, 4.1e-6)   # code step with VOUT held: from, to, start, end, stop
+DIVIDER_CODE_WINDOW = 3.9e-6   # span of the code step fit, long enough for fb to settle, s
 
 TEMPLATES = Path("benches")
 TOP_NETLIST = Path("circuits/ldo_top.spice")
@@ -270,8 +270,43 @@ def fit_ratio(codes, ratios):
     return float(ratio_0), float(-step), misfit
 
 
+def two_lags(elapsed, lagging, fast_range, slow_range):
+    """Amplitudes and time constants of lagging = A_f exp(-t/tau_f) + A_s exp(-t/tau_s), from a grid of
+    the two time constants that starts Nelder-Mead, with the amplitudes solved at each point. Refuses a
+    time constant at the edge of its range."""
+    def solve(fast_tau, slow_tau):
+        shapes = np.stack([np.exp(-elapsed / fast_tau), np.exp(-elapsed / slow_tau)], axis=1)
+        amplitudes, *_ = np.linalg.lstsq(shapes, lagging, rcond=None)
+        misfit = lagging - shapes @ amplitudes
+        return amplitudes, float(np.dot(misfit, misfit))
+
+    best = None
+    for fast_tau in np.geomspace(*fast_range, 60):
+        for slow_tau in np.geomspace(*slow_range, 60):
+            if slow_tau < 1.5 * fast_tau:
+                continue
+            cost = solve(fast_tau, slow_tau)[1]
+            if best is None or cost < best[0]:
+                best = (cost, fast_tau, slow_tau)
+    vector, _ = nelder_mead(lambda point: solve(*np.exp(point))[1], np.log(best[1:]), 0.1, 200)
+    fast_tau, slow_tau = (float(value) for value in np.exp(vector))
+    if not (fast_range[0] < fast_tau < slow_tau < slow_range[1]) or slow_tau < 1.5 * fast_tau:
+        raise ModelError(f"time constants {fast_tau:.3g} and {slow_tau:.3g} s sit at the edge of their search")
+    (fast, slow), _ = solve(fast_tau, slow_tau)
+    return float(fast), fast_tau, float(slow), slow_tau
+
+
+def feedback_law(elapsed, first, fast, fast_tau, final, slow_tau):
+    """fb per volt of a VOUT step: first at once, then a fast part and the rest slowly to the final ratio."""
+    elapsed = np.asarray(elapsed, dtype=float)
+    return final - fast * np.exp(-elapsed / fast_tau) - (final - first - fast) * np.exp(-elapsed / slow_tau)
+
+
 def fit_feedback(time, vout, fb, start, end):
-    """Share of a fast VOUT step that fb takes at once, and the time constant of the rest."""
+    """fb per volt of a fast VOUT step: the share at once, a fast part with its time constant, the final
+    ratio and the time constant of the rest. fb first dips below its share at once, as the speed-up
+    capacitors' charge spreads into the tree, so the fast part can be negative. Also returns the worst
+    misfit in ratio."""
     time = np.asarray(time, dtype=float)
     before = (time >= start - 20e-9) & (time <= start)
     after = time >= end
@@ -280,21 +315,17 @@ def fit_feedback(time, vout, fb, start, end):
     size = float(np.mean(vout[after]) - np.mean(vout[before]))
     if abs(size) < 1e-4:
         raise ModelError("feedback step record holds no VOUT step")
-    response = (fb[after] - np.mean(fb[before])) / size
-    elapsed = time[after] - end
+    grid = np.arange(end, time[-1], 1e-9)
+    elapsed = grid - end
+    response = (np.interp(grid, time, fb) - np.mean(fb[before])) / size
     final = float(np.mean(response[elapsed >= 0.9 * elapsed[-1]]))
-    first = float(response[0])
-    best = None
-    for tau in np.geomspace(1e-9, 2e-6, 400):
-        shape = np.exp(-elapsed / tau)
-        amplitude = float(np.dot(shape, response - final) / np.dot(shape, shape))
-        error = float(np.sum((response - final - amplitude * shape) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau)
-    tau = best[1]
-    if tau <= 1.01e-9 or tau >= 1.99e-6:
-        raise ModelError(f"feedback time constant {tau:.3g} s sits at the edge of its search")
-    return first, final, tau
+    try:
+        fast, fast_tau, slow, slow_tau = two_lags(elapsed, final - response, (0.5e-9, 200e-9), (20e-9, 2e-6))
+    except ModelError as failure:
+        raise ModelError(f"feedback step {failure}") from None
+    first = final - fast - slow
+    worst = float(np.max(np.abs(feedback_law(elapsed, first, fast, fast_tau, final, slow_tau) - response)))
+    return first, fast, fast_tau, final, slow_tau, worst
 
 
 def series_branch(omega, capacitor, resistor):
@@ -329,25 +360,41 @@ def fit_gate_node(low, high, coupling):
     return ground, direct, miller, zero
 
 
-def fit_code_step(time, fb, before, after, end, tau, window=DIVIDER_CODE_WINDOW):
-    """Share of a code step that fb takes at once, with the rest settling through tau as in the model,
-    fitted over a window from fb after a code change at time end with VOUT held. before and after are
-    fb's resistive values at the two codes. The first 2 ns are left out, because the tree's charge
-    injection kicks fb against the step there. Returns the share and the rms misfit in shares."""
+def code_step_law(elapsed, share, fast, fast_tau, slow_tau):
+    """Share of a code step seen at fb with VOUT held: a share at once, a fast share and the rest slowly."""
+    elapsed = np.asarray(elapsed, dtype=float)
+    return 1.0 - fast * np.exp(-elapsed / fast_tau) - (1.0 - share - fast) * np.exp(-elapsed / slow_tau)
+
+
+def fit_code_step(time, fb, before, after, end, window=DIVIDER_CODE_WINDOW):
+    """Share of a code step that fb takes at once, a fast share with its time constant and the rest
+    with a slower one, fitted on a 1 ns grid over the window from a code change at time end with VOUT
+    held. before and after are fb's resistive values at the two codes. The first 2 ns are left out,
+    because the tree's charge injection kicks fb against the step there. Returns the share at once,
+    the fast share, the two time constants and the worst misfit in shares."""
     time = np.asarray(time, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(fb))):
+        raise ModelError("code step record is not finite")
     size = after - before
     if abs(size) < 1e-4:
         raise ModelError("code step record holds no step in the resistive ratio")
     if time[0] > end or time[-1] < end + window:
         raise ModelError("code step record is too short")
     grid = np.arange(end + 2e-9, end + window, 1e-9)
+    elapsed = grid - end
     response = (np.interp(grid, time, fb) - before) / size
-    late = np.exp(-(grid - end) / tau)
-    share = float(np.dot(late, response - 1.0 + late) / np.dot(late, late))
-    misfit = float(np.sqrt(np.mean((response - 1.0 + late - share * late) ** 2)))
-    if not 0 <= share < 1:
-        raise ModelError(f"code step's share at once {share:.3g} is not between 0 and 1")
-    return share, misfit
+
+    try:
+        fast, fast_tau, slow, slow_tau = two_lags(elapsed, 1.0 - response, (2e-9, 400e-9), (50e-9, 0.5 * window))
+    except ModelError as failure:
+        raise ModelError(f"code step {failure}") from None
+    share = 1.0 - fast - slow
+    if not 0 <= share < 1 or fast < 0 or slow < 0:
+        raise ModelError(f"code step's share at once {share:.3g}, fast {fast:.3g} and slow {slow:.3g} "
+                         "are not shares of the step")
+    worst = float(np.max(np.abs(code_step_law(elapsed, share, fast, fast_tau, slow_tau) - response)))
+    return share, fast, fast_tau, slow_tau, worst
 
 
 def fit_clamp(vsg, current):
@@ -666,7 +713,8 @@ def code_step_deck(setup, falling):
 PARAMETER_ORDER = (
     "C_GS", "C_GD", "C_C", "R_Z", "C_OUT", "PASS_IS", "PASS_VT", "PASS_SLOPE", "PASS_LAMBDA", "PASS_VSD",
     "AMP_TAIL", "AMP_VLIN", "AMP_VLIN_POWER", "AMP_OFFSET", "AMP_GOUT", "AMP_VG",
-    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_TAU", "DIV_CODE_SHARE",
+    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_CAP_FAST", "DIV_CAP_FAST_TAU", "DIV_TAU", "DIV_CODE_SHARE",
+    "DIV_CODE_FAST", "DIV_CODE_FAST_TAU", "DIV_CODE_SLOW_TAU",
     "DIS_DELAY", "DIS_LAG", "DIS_PD_REST", "DIS_SRC_REST", "DIS_PD_DZ", "DIS_PD_G", "DIS_PD_KNEE", "DIS_PD_LIMIT", "DIS_SRC_DZ", "DIS_SRC_G", "DIS_SRC_KNEE", "DIS_SRC_LIMIT",
     "DIS_BOOST_DZ", "DIS_BOOST_G", "DIS_BOOST_KNEE", "DIS_BOOST_LIMIT",
     "DIS_SLOPE_KEEP", "DIS_SLOPE_FAST", "DIS_SLOPE_HOLD", "DIS_SLOPE_TH", "DIS_SLOPE_KNEE", "DIS_SLOPE_G",
@@ -755,8 +803,9 @@ def fit_corner(setup, report):
     ground, direct, miller, zero = (float(np.mean(values)) for values in zip(*gate_fits))
     params.update(C_GS=ground, C_GD=direct, C_C=miller, R_Z=zero, C_OUT=float(np.mean(output)))
     step = read_table(folder / "nodes_fb.txt", ["v(vout)", "v(fb)"])
-    first, _, tau = fit_feedback(step["scale"], step["v(vout)"], step["v(fb)"], fb_start, fb_end)
-    params.update(DIV_CAP_RATIO=first, DIV_TAU=tau)
+    first, fast, fast_tau, _, slow_tau, report["divider_move_misfit"] = fit_feedback(
+        step["scale"], step["v(vout)"], step["v(fb)"], fb_start, fb_end)
+    params.update(DIV_CAP_RATIO=first, DIV_CAP_FAST=fast, DIV_CAP_FAST_TAU=fast_tau, DIV_TAU=slow_tau)
 
     # Divider law
     code_from, code_to, code_at, code_end, code_stop = DIVIDER_CODE_STEP
@@ -771,8 +820,8 @@ def fit_corner(setup, report):
     code = read_table(folder / "divider_code.txt", ["v(fb)"])
     before, after = (NOMINAL_V * float(np.interp(tap, divider["scale"], divider["ratio"]))
                      for tap in (code_from, code_to))
-    params["DIV_CODE_SHARE"], report["divider_code_misfit"] = fit_code_step(
-        code["scale"], code["v(fb)"], before, after, code_end, params["DIV_TAU"])
+    (params["DIV_CODE_SHARE"], params["DIV_CODE_FAST"], params["DIV_CODE_FAST_TAU"], params["DIV_CODE_SLOW_TAU"],
+     report["divider_code_misfit"]) = fit_code_step(code["scale"], code["v(fb)"], before, after, code_end)
 
     # Amplifier
     run_deck(render(setup["templates"]["amp"], {**base, "GATE_REST": f"{gate_light:.6f}",
@@ -953,6 +1002,13 @@ def main():
     print(f"c_c_pf = {params['C_C'] * 1e12:.3f}")
     print(f"r_z_ohm = {params['R_Z']:.1f}")
     print(f"divider_code_share = {params['DIV_CODE_SHARE']:.3f}")
+    print(f"divider_move_fast = {params['DIV_CAP_FAST']:.3f}")
+    print(f"divider_move_fast_tau_ns = {params['DIV_CAP_FAST_TAU'] * 1e9:.1f}")
+    print(f"divider_move_slow_tau_ns = {params['DIV_TAU'] * 1e9:.1f}")
+    print(f"divider_move_misfit = {report['divider_move_misfit']:.4f}")
+    print(f"divider_code_fast = {params['DIV_CODE_FAST']:.3f}")
+    print(f"divider_code_fast_tau_ns = {params['DIV_CODE_FAST_TAU'] * 1e9:.1f}")
+    print(f"divider_code_slow_tau_ns = {params['DIV_CODE_SLOW_TAU'] * 1e9:.1f}")
     print(f"divider_code_misfit = {report['divider_code_misfit']:.3f}")
     print(f"amp_gm_us = {report['amp_gm_us']:.2f}")
     print(f"discharge_slope_gain_ms = {params['DIS_SLOPE_G'] * 1e3:.3f}")

@@ -32,9 +32,14 @@ module ldo_model #(
     parameter real DIV_RATIO_0 = 0.7018,       // fb / vout at code 0 (model_divider)
     parameter real DIV_RATIO_STEP = 2.156e-3,  // ratio lost per code (model_divider)
     parameter real DIV_RES = 1.047e6,          // string resistance, ohm (model_divider)
-    parameter real DIV_CAP_RATIO = 0.6479,     // share of a fast vout move seen at fb (model_nodes)
-    parameter real DIV_TAU = 321.2e-9,         // settling of fb to the resistive ratio, s (model_nodes)
-    parameter real DIV_CODE_SHARE = 0.1663,    // share of a code step seen at fb at once (model_divider)
+    parameter real DIV_CAP_RATIO = 0.6451,     // fb per volt of a fast vout move, at once (model_nodes)
+    parameter real DIV_CAP_FAST = -0.1311,     // part of it that settles fast, negative for the dip (model_nodes)
+    parameter real DIV_CAP_FAST_TAU = 7.308e-9, // its settling, s (model_nodes)
+    parameter real DIV_TAU = 286.6e-9,         // settling of the rest to the resistive ratio, s (model_nodes)
+    parameter real DIV_CODE_SHARE = 0.1055,    // share of a code step seen at fb at once (model_divider)
+    parameter real DIV_CODE_FAST = 0.2816,     // share of a code step that settles fast (model_divider)
+    parameter real DIV_CODE_FAST_TAU = 68.02e-9, // its settling, s (model_divider)
+    parameter real DIV_CODE_SLOW_TAU = 486.1e-9, // settling of the rest of a code step, s (model_divider)
 
     // DISCHARGE SENSOR LEVEL STAGE, ERRORS AT FB
     parameter real DIS_DELAY = 9e-9,           // delay, s (model_discharge)
@@ -111,7 +116,8 @@ module ldo_model #(
     real v_load;
     real v_gate;
     real v_top;                            // cc_top, between R_Z and C_C, V
-    real v_fb;
+    real v_move_fast, v_move_slow;         // parts of the pin's move that have not reached fb yet, V
+    real v_code_fast, v_code_slow;         // and of a code step
     logic [4:0] v_code;
     real v_pin_last;
     real dv_load;                          // slope of the load voltage over the last step, V/s
@@ -217,7 +223,7 @@ module ldo_model #(
 
     // INTEGRATION STEP
     always @(posedge clk) begin : step
-        real load, pin, gate, top, fb, slope, move;
+        real load, pin, gate, top, fb, slope, move, jump, move_fast, move_slow, code_fast, code_slow;
         real dis_l, chg_l, dis_f, dis_h, chg_f, chg_h, dis_i, chg_i, dis_t, chg_t;
         real error, tail, clamp;
         real i_pd, i_src, i_ch, i_sk;
@@ -229,7 +235,10 @@ module ldo_model #(
             load = v_load;
             gate = v_gate;
             top = v_top;
-            fb = v_fb;
+            move_fast = v_move_fast;
+            move_slow = v_move_slow;
+            code_fast = v_code_fast;
+            code_slow = v_code_slow;
             slope = dv_load;
             dis_l = dis_level;
             chg_l = chg_level;
@@ -243,7 +252,10 @@ module ldo_model #(
             load = dc_pin(vin, vref, iload, code) - R_WIRE * iload;
             gate = dc_gate(vin, vref, iload, code);
             top = gate;
-            fb = ratio(code) * (load + R_WIRE * iload);
+            move_fast = 0.0;
+            move_slow = 0.0;
+            code_fast = 0.0;
+            code_slow = 0.0;
             slope = 0.0;
             dis_l = 0.0;
             chg_l = 0.0;
@@ -258,6 +270,19 @@ module ldo_model #(
         // The wire carries the load and the charge of C_L, so the pin sits above the load by that drop.
         pin = load + R_WIRE * (iload + C_L * slope);
         move = started ? pin - v_pin_last : 0.0;
+
+        // Divider
+        // fb is the resistive ratio of the pin less the parts of its moves and code steps still to come.
+        if (started && code != v_code) begin
+            jump = (ratio(code) - ratio(v_code)) * pin;
+            code_fast = code_fast + DIV_CODE_FAST * jump;
+            code_slow = code_slow + (1.0 - DIV_CODE_SHARE - DIV_CODE_FAST) * jump;
+        end
+        move_fast = move_fast + DIV_CAP_FAST * move - move_fast * DT / DIV_CAP_FAST_TAU;
+        move_slow = move_slow + (ratio(code) - DIV_CAP_RATIO - DIV_CAP_FAST) * move - move_slow * DT / DIV_TAU;
+        code_fast = code_fast - code_fast * DT / DIV_CODE_FAST_TAU;
+        code_slow = code_slow - code_slow * DT / DIV_CODE_SLOW_TAU;
+        fb = ratio(code) * pin - move_fast - move_slow - code_fast - code_slow;
 
         // Level stages
         error = vref - fb;
@@ -309,14 +334,13 @@ module ldo_model #(
         if (gate > vin) gate = vin;
         if (gate < 0.0) gate = 0.0;
 
-        // Divider, with the share of a code step that reaches fb at once
-        if (started && code != v_code) fb = fb + DIV_CODE_SHARE * (ratio(code) - ratio(v_code)) * pin;
-        fb = fb + DIV_CAP_RATIO * dv_out * DT + (ratio(code) * pin - fb) * DT / DIV_TAU;
-
         v_load <= load + dv_out * DT;
         v_gate <= gate;
         v_top <= top;
-        v_fb <= fb;
+        v_move_fast <= move_fast;
+        v_move_slow <= move_slow;
+        v_code_fast <= code_fast;
+        v_code_slow <= code_slow;
         v_code <= code;
         v_pin_last <= pin;
         dv_load <= dv_out;

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -170,17 +171,28 @@ def test_ratio_law_known_answer():
         model.fit_ratio(codes, 0.6 + 0.00224 * codes)
 
 
-def test_feedback_step_known_answer():
+def test_feedback_step_known_answer_with_its_dip():
     time = np.arange(0, 1.5e-6, 1e-9)
     vout = np.where(time < 101e-9, 1.8, 1.81)
     after = np.clip(time - 101e-9, 0, None)
-    fb = 1.2 + np.where(time < 101e-9, 0.0, 0.01 * (0.667 + (0.70 - 0.667) * np.exp(-after / 150e-9)))
-    first, final, tau = model.fit_feedback(time, vout, fb, 100e-9, 101e-9)
-    assert first == pytest.approx(0.70, abs=1e-3)
-    assert final == pytest.approx(0.667, abs=1e-3)
-    assert tau == pytest.approx(150e-9, rel=0.03)
-    with pytest.raises(model.ModelError):
+    law = model.feedback_law(after, 0.645, -0.13, 7e-9, 0.667, 150e-9)
+    fb = 1.2 + np.where(time < 101e-9, 0.0, 0.01 * law)
+    first, fast, fast_tau, final, slow_tau, worst = model.fit_feedback(time, vout, fb, 100e-9, 101e-9)
+    assert (first, fast, final) == pytest.approx((0.645, -0.13, 0.667), abs=2e-3)
+    assert (fast_tau, slow_tau) == pytest.approx((7e-9, 150e-9), rel=0.05)
+    assert worst < 1e-3
+    with pytest.raises(model.ModelError, match="no VOUT step"):
         model.fit_feedback(time, np.full(len(time), 1.8), fb, 100e-9, 101e-9)
+    with pytest.raises(model.ModelError, match="too short"):
+        model.fit_feedback(time[:110], vout[:110], fb[:110], 100e-9, 101e-9)
+
+
+def test_feedback_law_known_points():
+    assert model.feedback_law(0.0, 0.645, -0.13, 7e-9, 0.667, 150e-9) == pytest.approx(0.645)
+    assert model.feedback_law(1e-3, 0.645, -0.13, 7e-9, 0.667, 150e-9) == pytest.approx(0.667)
+    dip = model.feedback_law(30e-9, 0.645, -0.13, 7e-9, 0.667, 150e-9)
+    assert dip == pytest.approx(0.667 + 0.13 * math.exp(-30 / 7) - 0.152 * math.exp(-0.2))
+    assert dip < 0.55
 
 
 def gate_node(frequency, ground=1.6e-12, direct=0.5e-12, miller=8.5e-12, zero=600.0, conductance=0.1e-6):
@@ -209,27 +221,41 @@ def test_gate_node_fit_refuses_wrong_sign_swapped_points_and_no_resistor():
         model.fit_gate_node(low, high, coupling)
 
 
+CODE_TRUTH = (0.1, 0.3, 50e-9, 500e-9)
+
+
+def code_record(before, after, truth=CODE_TRUTH):
+    time = np.arange(0, 4.1e-6, 0.5e-9)
+    elapsed = np.clip(time - 100.1e-9, 0, None)
+    response = np.where(time < 100.1e-9, 0.0, model.code_step_law(elapsed, *truth))
+    return time, before + (after - before) * response
+
+
 def test_code_step_known_answer_both_ways():
-    time = np.arange(0, 1.2e-6, 0.5e-9)
-    elapsed = np.clip(time - 100.1e-9, 0, None)
     for before, after in ((1.2011, 1.1700), (1.1700, 1.2011)):
-        fb = np.where(time < 100.1e-9, before,
-                      before + (after - before) * (1 - 0.8 * np.exp(-elapsed / 300e-9)))
-        share, misfit = model.fit_code_step(time, fb, before, after, 100.1e-9, 300e-9)
-        assert share == pytest.approx(0.2, abs=0.005)
-        assert misfit < 1e-3
+        time, fb = code_record(before, after)
+        *fit, worst = model.fit_code_step(time, fb, before, after, 100.1e-9)
+        assert fit == pytest.approx(CODE_TRUTH, rel=0.02)
+        assert worst < 1e-3
 
 
-def test_code_step_refuses_no_step_short_record_and_wrong_sign():
-    time = np.arange(0, 1.2e-6, 0.5e-9)
-    elapsed = np.clip(time - 100.1e-9, 0, None)
-    fb = 1.2011 - 0.0311 * np.where(time < 100.1e-9, 0.0, 1 - 0.8 * np.exp(-elapsed / 300e-9))
+def test_code_step_law_known_points():
+    assert model.code_step_law(0.0, *CODE_TRUTH) == pytest.approx(0.1)
+    assert model.code_step_law(50e-9, *CODE_TRUTH) == pytest.approx(1 - 0.3 / math.e - 0.6 * math.exp(-0.1))
+    assert model.code_step_law(1e-3, *CODE_TRUTH) == pytest.approx(1.0)
+
+
+def test_code_step_refuses_no_step_short_record_wrong_sign_and_garble():
+    time, fb = code_record(1.2011, 1.1700)
     with pytest.raises(model.ModelError, match="no step"):
-        model.fit_code_step(time, fb, 1.2011, 1.2011, 100.1e-9, 300e-9)
+        model.fit_code_step(time, fb, 1.2011, 1.2011, 100.1e-9)
     with pytest.raises(model.ModelError, match="too short"):
-        model.fit_code_step(time[:1000], fb[:1000], 1.2011, 1.1700, 100.1e-9, 300e-9)
-    with pytest.raises(model.ModelError, match="share"):
-        model.fit_code_step(time, fb, 1.1700, 1.2011, 100.1e-9, 300e-9)
+        model.fit_code_step(time[:4000], fb[:4000], 1.2011, 1.1700, 100.1e-9)
+    with pytest.raises(model.ModelError, match="code step"):
+        model.fit_code_step(time, fb, 1.1700, 1.2011, 100.1e-9)
+    fb[3000] = float("nan")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.fit_code_step(time, fb, 1.2011, 1.1700, 100.1e-9)
 
 
 def test_clamp_known_answer():
