@@ -61,6 +61,7 @@ SLOPE_WINDOW = 80e-9
 LEVEL_WINDOW = 150e-9
 FIT_STEP = 50e-12
 SLOPE_RESTARTS = 10
+SLOPE_HOLD_LIMIT = 1e-6      # longest slow recovery of a slope stage, s
 KNEE_START = 3e-3            # soft dead zone: first knee width, V
 KNEE_RANGE = (0.1e-3, 30e-3)
 KNEE_ITERATIONS = 400
@@ -420,8 +421,9 @@ def clamp_share(vsg, closed, soft):
 # These follow the model's own equations for one sensor, so the fit sees what the model will do.
 
 def threshold_current(move, level, knee, gain):
-    current = gain * knee * (soft_plus((move - level) / knee) - soft_plus(-level / knee))
-    return np.maximum(current, 0.0)
+    """Zero below the threshold, a parabola over the knee and then a line of the gain."""
+    over = np.maximum(np.asarray(move, dtype=float) - level, 0.0)
+    return gain * np.where(over < knee, over * over / (2.0 * knee), over - knee / 2.0)
 
 
 def first_order(drive, decay, start=0.0, chunk=256):
@@ -513,7 +515,9 @@ def fit_slope(windows, step=FIT_STEP, start=SLOPE_START):
 
     def cost(vector):
         params = slope_from_vector(vector)
-        if min(params[1], params[2], params[6]) < 4 * step or params[4] < 1e-3 or params[7] > 10e-9:
+        # The windows cannot see a recovery much slower than a microsecond, so none is allowed.
+        if min(params[1], params[2], params[6]) < 4 * step or params[2] > SLOPE_HOLD_LIMIT or params[4] < 1e-3 \
+                or params[7] > 10e-9:
             return 1e9
         return sum(float(np.sum((slope_stage(params, move, step) - current) ** 2))
                    for move, current in windows) / scale ** 2

@@ -60,14 +60,14 @@ module ldo_model #(
     parameter real DIS_BOOST_LIMIT = 18.77e-6, // amplifier boost limit, A (model_discharge)
 
     // DISCHARGE SENSOR SLOPE STAGE, OUTPUT FALL AT VOUT
-    parameter real DIS_SLOPE_KEEP = 0.5934,    // share of the fall that recovers slowly (model_discharge)
-    parameter real DIS_SLOPE_FAST = 20.8e-9,   // fast recovery, s (model_discharge)
-    parameter real DIS_SLOPE_HOLD = 259e-9,    // slow recovery, s (model_discharge)
-    parameter real DIS_SLOPE_TH = 0.07946,     // threshold, V (model_discharge)
-    parameter real DIS_SLOPE_KNEE = 0.02484,   // width of the threshold, V (model_discharge)
-    parameter real DIS_SLOPE_G = 0.01332,      // gain onto the gate, S (model_discharge)
-    parameter real DIS_SLOPE_LAG = 553.2e-12,  // lag, s (model_discharge)
-    parameter real DIS_SLOPE_DELAY = 1.369e-9, // delay ahead of the lag, s (model_discharge)
+    parameter real DIS_SLOPE_KEEP = 0.5864,    // share of the fall that recovers slowly (model_discharge)
+    parameter real DIS_SLOPE_FAST = 20.55e-9,  // fast recovery, s (model_discharge)
+    parameter real DIS_SLOPE_HOLD = 267.7e-9,  // slow recovery, s (model_discharge)
+    parameter real DIS_SLOPE_TH = 0.01314,     // threshold, V (model_discharge)
+    parameter real DIS_SLOPE_KNEE = 0.1279,    // parabola from the threshold to the line, V (model_discharge)
+    parameter real DIS_SLOPE_G = 0.01309,      // gain onto the gate, S (model_discharge)
+    parameter real DIS_SLOPE_LAG = 617.4e-12,  // lag, s (model_discharge)
+    parameter real DIS_SLOPE_DELAY = 1.324e-9, // delay ahead of the lag, s (model_discharge)
     parameter real DIS_GATE_LIMIT = 0.01203,   // MN_PD limit, A (model_pass_comp)
 
     // CHARGE SENSOR LEVEL STAGE, ERRORS AT FB
@@ -89,14 +89,14 @@ module ldo_model #(
     parameter real CHG_BOOST_LIMIT = 16.94e-6, // amplifier boost limit, A (model_charge)
 
     // CHARGE SENSOR SLOPE STAGE, OUTPUT RISE AT VOUT
-    parameter real CHG_SLOPE_KEEP = 0.2527,    // share of the rise that recovers slowly (model_charge)
-    parameter real CHG_SLOPE_FAST = 21.76e-9,  // fast recovery, s (model_charge)
-    parameter real CHG_SLOPE_HOLD = 39.56e-9,  // slow recovery, s (model_charge)
-    parameter real CHG_SLOPE_TH = 0.04664,     // threshold, V (model_charge)
-    parameter real CHG_SLOPE_KNEE = 0.0172,    // width of the threshold, V (model_charge)
-    parameter real CHG_SLOPE_G = 0.02955,      // gain onto the gate, S (model_charge)
-    parameter real CHG_SLOPE_LAG = 941.2e-12,  // lag, s (model_charge)
-    parameter real CHG_SLOPE_DELAY = 1.999e-9, // delay ahead of the lag, s (model_charge)
+    parameter real CHG_SLOPE_KEEP = 0.06552,   // share of the rise that recovers slowly (model_charge)
+    parameter real CHG_SLOPE_FAST = 22.72e-9,  // fast recovery, s (model_charge)
+    parameter real CHG_SLOPE_HOLD = 165.3e-9,  // slow recovery, s (model_charge)
+    parameter real CHG_SLOPE_TH = 2.091e-3,    // threshold, V (model_charge)
+    parameter real CHG_SLOPE_KNEE = 0.09019,   // parabola from the threshold to the line, V (model_charge)
+    parameter real CHG_SLOPE_G = 0.02973,      // gain onto the gate, S (model_charge)
+    parameter real CHG_SLOPE_LAG = 1.019e-9,   // lag, s (model_charge)
+    parameter real CHG_SLOPE_DELAY = 1.945e-9, // delay ahead of the lag, s (model_charge)
     parameter real CHG_GATE_LIMIT = 4.056e-3,  // MP_CH limit, A (model_pass_comp)
     parameter real CHG_CLAMP_VSG = 0.9227,     // V_SG at which the MP_CH clamp closes, V (model_pass_comp)
     parameter real CHG_CLAMP_SOFT = 1.101      // V_SG over which the clamp opens, V (model_pass_comp)
@@ -172,11 +172,14 @@ module ldo_model #(
         return current;
     endfunction
 
-    // Current above the stage's own rest value, which the circuit cancels
+    // The copy stays under its rest cancel until the move passes the threshold, so a slow fall
+    // of a few tens of mV puts no current onto the gate. A parabola over the knee joins the line.
     function automatic real threshold(input real move, input real level, input real knee, input real gain);
-        real current;
-        current = gain * knee * (soft_plus((move - level) / knee) - soft_plus(-level / knee));
-        return current > 0.0 ? current : 0.0;
+        real over;
+        over = move - level;
+        if (over <= 0.0) return 0.0;
+        if (over < knee) return gain * over * over / (2.0 * knee);
+        return gain * (over - knee / 2.0);
     endfunction
 
     function automatic real amplifier(input real error, input real tail, input real gate);

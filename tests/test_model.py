@@ -278,6 +278,31 @@ def test_first_order_known_answer():
     assert result[-1] == pytest.approx(2.0)
 
 
+def test_slope_threshold_is_zero_below_and_known_above():
+    level, knee, gain = 0.05, 0.01, 10e-3
+    assert model.threshold_current(0.049, level, knee, gain) == 0.0
+    assert model.threshold_current(-0.2, level, knee, gain) == 0.0
+    assert model.threshold_current(0.055, level, knee, gain) == pytest.approx(10e-3 * 0.005 ** 2 / 0.02)
+    assert model.threshold_current(0.10, level, knee, gain) == pytest.approx(10e-3 * 0.045)
+    assert model.threshold_current(0.060, level, knee, gain) == pytest.approx(10e-3 * 0.005)
+
+
+def test_slope_stage_puts_nothing_on_the_gate_for_a_slow_fall():
+    params = (0.59, 20e-9, 260e-9, 0.013, 0.128, 13e-3, 0.6e-9, 1.3e-9)
+    step = model.FIT_STEP
+    time = np.arange(0, 3e-6, step)
+    slow = 0.045 * np.clip(time / 1e-6, 0, 1)
+    fast = 0.3 * np.clip(time / 10e-9, 0, 1)
+    assert float(np.max(model.slope_stage(params, slow, step))) == 0.0
+    assert float(np.max(model.slope_stage(params, fast, step))) > 100e-6
+
+
+def test_slope_fit_refuses_a_stage_that_never_fires():
+    move = np.linspace(0, 0.1, 200)
+    with pytest.raises(model.ModelError, match="never drove"):
+        model.fit_slope([(move, np.zeros(200))])
+
+
 def test_slope_stage_fit_recovers_its_own_parameters():
     truth = (0.25, 2e-9, 250e-9, 0.05, 0.006, 14e-3, 4.4e-9, 2e-9)
     step = model.FIT_STEP
