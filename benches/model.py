@@ -271,14 +271,19 @@ def fit_ratio(codes, ratios):
     return float(ratio_0), float(-step), misfit
 
 
-def two_lags(elapsed, lagging, fast_range, slow_range):
+def two_lags(elapsed, lagging, fast_range, slow_range, total=None):
     """Amplitudes and time constants of lagging = A_f exp(-t/tau_f) + A_s exp(-t/tau_s), from a grid of
-    the two time constants that starts Nelder-Mead, with the amplitudes solved at each point. Refuses a
-    time constant at the edge of its range."""
+    the two time constants that starts Nelder-Mead, with the amplitudes solved at each point (and held
+    to A_f + A_s = total if given). Refuses a time constant at the edge of its range."""
     def solve(fast_tau, slow_tau):
-        shapes = np.stack([np.exp(-elapsed / fast_tau), np.exp(-elapsed / slow_tau)], axis=1)
-        amplitudes, *_ = np.linalg.lstsq(shapes, lagging, rcond=None)
-        misfit = lagging - shapes @ amplitudes
+        fast_shape, slow_shape = np.exp(-elapsed / fast_tau), np.exp(-elapsed / slow_tau)
+        if total is None:
+            amplitudes, *_ = np.linalg.lstsq(np.stack([fast_shape, slow_shape], axis=1), lagging, rcond=None)
+        else:
+            apart = fast_shape - slow_shape
+            fast = float(np.dot(apart, lagging - total * slow_shape) / np.dot(apart, apart))
+            amplitudes = np.array([fast, total - fast])
+        misfit = lagging - amplitudes[0] * fast_shape - amplitudes[1] * slow_shape
         return amplitudes, float(np.dot(misfit, misfit))
 
     best = None
@@ -370,7 +375,7 @@ def code_step_law(elapsed, share, fast, fast_tau, slow_tau):
 def fit_code_step(time, fb, before, after, end, window=DIVIDER_CODE_WINDOW):
     """Share of a code step that fb takes at once, a fast share with its time constant and the rest
     with a slower one, fitted on a 1 ns grid over the window from a code change at time end with VOUT
-    held. before and after are fb's resistive values at the two codes. The first 2 ns are left out,
+    held, the share at once never below zero. before and after are fb's resistive values at the two codes. The first 2 ns are left out,
     because the tree's charge injection kicks fb against the step there. Returns the share at once,
     the fast share, the two time constants and the worst misfit in shares."""
     time = np.asarray(time, dtype=float)
@@ -386,11 +391,15 @@ def fit_code_step(time, fb, before, after, end, window=DIVIDER_CODE_WINDOW):
     elapsed = grid - end
     response = (np.interp(grid, time, fb) - before) / size
 
+    # fb can start against the step at some corners, and the share at once is then held at zero.
+    ranges = (2e-9, 400e-9), (50e-9, 0.5 * window)
     try:
-        fast, fast_tau, slow, slow_tau = two_lags(elapsed, 1.0 - response, (2e-9, 400e-9), (50e-9, 0.5 * window))
+        fast, fast_tau, slow, slow_tau = two_lags(elapsed, 1.0 - response, *ranges)
+        if 1.0 - fast - slow < 0:
+            fast, fast_tau, slow, slow_tau = two_lags(elapsed, 1.0 - response, *ranges, total=1.0)
     except ModelError as failure:
         raise ModelError(f"code step {failure}") from None
-    share = 1.0 - fast - slow
+    share = max(1.0 - fast - slow, 0.0)
     if not 0 <= share < 1 or fast < 0 or slow < 0:
         raise ModelError(f"code step's share at once {share:.3g}, fast {fast:.3g} and slow {slow:.3g} "
                          "are not shares of the step")

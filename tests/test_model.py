@@ -239,6 +239,16 @@ def test_code_step_known_answer_both_ways():
         assert worst < 1e-3
 
 
+def test_code_step_that_starts_against_the_step_has_no_share_at_once():
+    truth = (-0.03, 0.2, 40e-9, 600e-9)
+    time, fb = code_record(1.2011, 1.1700, truth)
+    share, fast, fast_tau, slow_tau, worst = model.fit_code_step(time, fb, 1.2011, 1.1700, 100.1e-9)
+    assert share == 0.0
+    assert fast == pytest.approx(0.17, abs=0.03)
+    assert slow_tau == pytest.approx(600e-9, rel=0.05)
+    assert worst < 0.03
+
+
 def test_code_step_law_known_points():
     assert model.code_step_law(0.0, *CODE_TRUTH) == pytest.approx(0.1)
     assert model.code_step_law(50e-9, *CODE_TRUTH) == pytest.approx(1 - 0.3 / math.e - 0.6 * math.exp(-0.1))
