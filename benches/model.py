@@ -373,10 +373,10 @@ def code_step_law(elapsed, share, fast, fast_tau, slow_tau):
 
 
 def fit_code_step(time, fb, before, after, end, window=DIVIDER_CODE_WINDOW):
-    """Share of a code step that fb takes at once, a fast share with its time constant and the rest
-    with a slower one, fitted on a 1 ns grid over the window from a code change at time end with VOUT
-    held, the share at once never below zero. before and after are fb's resistive values at the two codes. The first 2 ns are left out,
-    because the tree's charge injection kicks fb against the step there. Returns the share at once,
+    """Share of a code step that fb takes at once (never below zero), a fast share with its time constant
+    and the rest with a slower one, fitted on a 1 ns grid over the window from a code change at time end
+    with VOUT held. before and after are fb's resistive values at the two codes. The first 2 ns are left
+    out, because the tree's charge injection kicks fb against the step there. Returns the share at once,
     the fast share, the two time constants and the worst misfit in shares."""
     time = np.asarray(time, dtype=float)
     fb = np.asarray(fb, dtype=float)
@@ -726,8 +726,8 @@ def code_step_deck(setup, falling):
 PARAMETER_ORDER = (
     "C_GS", "C_GD", "C_C", "R_Z", "C_OUT", "PASS_IS", "PASS_VT", "PASS_SLOPE", "PASS_LAMBDA", "PASS_VSD",
     "AMP_TAIL", "AMP_VLIN", "AMP_VLIN_POWER", "AMP_OFFSET", "AMP_GOUT", "AMP_VG",
-    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_CAP_FAST", "DIV_CAP_FAST_TAU", "DIV_TAU", "DIV_CODE_SHARE",
-    "DIV_CODE_FAST", "DIV_CODE_FAST_TAU", "DIV_CODE_SLOW_TAU",
+    "DIV_RATIO_0", "DIV_RATIO_STEP", "DIV_RES", "DIV_CAP_RATIO", "DIV_CAP_FAST", "DIV_CAP_FAST_TAU", "DIV_TAU",
+    "DIV_CODE_SHARE", "DIV_CODE_FAST", "DIV_CODE_FAST_TAU", "DIV_CODE_SLOW_TAU",
     "DIS_DELAY", "DIS_LAG", "DIS_PD_REST", "DIS_SRC_REST", "DIS_PD_DZ", "DIS_PD_G", "DIS_PD_KNEE", "DIS_PD_LIMIT", "DIS_SRC_DZ", "DIS_SRC_G", "DIS_SRC_KNEE", "DIS_SRC_LIMIT",
     "DIS_BOOST_DZ", "DIS_BOOST_G", "DIS_BOOST_KNEE", "DIS_BOOST_LIMIT",
     "DIS_SLOPE_KEEP", "DIS_SLOPE_FAST", "DIS_SLOPE_HOLD", "DIS_SLOPE_TH", "DIS_SLOPE_KNEE", "DIS_SLOPE_G",
