@@ -1,13 +1,15 @@
-// Real-number model of the regulator on the two-node charge balance of its gate and output.
+// Real-number model of the regulator on the charge balance of its gate, Miller capacitor and output.
 `timescale 1ns / 1ps
 
 module ldo_model #(
     parameter real DT = 10e-12,                // integration step, s
 
     // NODES
-    parameter real C_GS = 2.171e-12,           // gate to ground, F (model_nodes)
-    parameter real C_C = 8.639e-12,            // gate to output, F (model_nodes)
-    parameter real C_OUT = 2.908e-12,          // output pin to ground besides the load, F (model_nodes)
+    parameter real C_GS = 1.866e-12,           // gate to ground, F (model_nodes)
+    parameter real C_GD = 518.5e-15,           // gate straight to output, F (model_nodes)
+    parameter real C_C = 8.492e-12,            // Miller capacitor, cc_top to output, F (model_nodes)
+    parameter real R_Z = 598.4,                // zero resistor, gate to cc_top, ohm (model_nodes)
+    parameter real C_OUT = 2.655e-12,          // output pin to ground besides the load, F (model_nodes)
     parameter real C_L = 200e-12,              // load capacitor, F (bench load)
     parameter real R_WIRE = 0.5,               // wire from the pin to the load, ohm (bench load)
 
@@ -28,20 +30,26 @@ module ldo_model #(
 
     // DIVIDER
     parameter real DIV_RATIO_0 = 0.7018,       // fb / vout at code 0 (model_divider)
-    parameter real DIV_RATIO_STEP = 2.157e-3,  // ratio lost per code (model_divider)
-    parameter real DIV_RES = 299.7e3,          // string resistance, ohm (model_divider)
-    parameter real DIV_CAP_RATIO = 0.6932,     // share of a fast vout move seen at fb (model_nodes)
-    parameter real DIV_TAU = 219.4e-9,         // settling of fb to the resistive ratio, s (model_nodes)
+    parameter real DIV_RATIO_STEP = 2.156e-3,  // ratio lost per code (model_divider)
+    parameter real DIV_RES = 1.047e6,          // string resistance, ohm (model_divider)
+    parameter real DIV_CAP_RATIO = 0.6451,     // fb per volt of a fast vout move, at once (model_nodes)
+    parameter real DIV_CAP_FAST = -0.1311,     // part of it that settles fast, negative for the dip (model_nodes)
+    parameter real DIV_CAP_FAST_TAU = 7.308e-9, // its settling, s (model_nodes)
+    parameter real DIV_TAU = 286.6e-9,         // settling of the rest to the resistive ratio, s (model_nodes)
+    parameter real DIV_CODE_SHARE = 0.1055,    // share of a code step seen at fb at once (model_divider)
+    parameter real DIV_CODE_FAST = 0.2816,     // share of a code step that settles fast (model_divider)
+    parameter real DIV_CODE_FAST_TAU = 68.02e-9, // its settling, s (model_divider)
+    parameter real DIV_CODE_SLOW_TAU = 486.1e-9, // settling of the rest of a code step, s (model_divider)
 
     // DISCHARGE SENSOR LEVEL STAGE, ERRORS AT FB
-    parameter real DIS_DELAY = 9.5e-9,         // delay, s (model_discharge)
-    parameter real DIS_LAG = 6.202e-9,         // lag after the delay, s (model_discharge)
-    parameter real DIS_PD_REST = 106.7e-9,     // MN_PD current at rest, A (model_discharge)
+    parameter real DIS_DELAY = 9e-9,           // delay, s (model_discharge)
+    parameter real DIS_LAG = 6.559e-9,         // lag after the delay, s (model_discharge)
+    parameter real DIS_PD_REST = 7.434e-9,     // MN_PD current at rest, A (model_discharge)
     parameter real DIS_SRC_REST = 143.9e-9,    // MP_SRC current at rest, A (model_discharge)
-    parameter real DIS_PD_DZ = 0.01837,        // MN_PD dead zone, V (model_discharge)
-    parameter real DIS_PD_G = 1.622e-3,        // MN_PD gain, S (model_discharge)
-    parameter real DIS_PD_KNEE = 159.1e-6,     // MN_PD knee width, V (model_discharge)
-    parameter real DIS_PD_LIMIT = 250e-6,      // MN_PD limit, A (model_discharge)
+    parameter real DIS_PD_DZ = 0.01869,        // MN_PD dead zone, V (model_discharge)
+    parameter real DIS_PD_G = 7.105e-3,        // MN_PD gain, S (model_discharge)
+    parameter real DIS_PD_KNEE = 100e-6,       // MN_PD knee width, V (model_discharge)
+    parameter real DIS_PD_LIMIT = 653.2e-6,    // MN_PD limit, A (model_discharge)
     parameter real DIS_SRC_DZ = 0.01232,       // MP_SRC dead zone, V (model_discharge)
     parameter real DIS_SRC_G = 5.743e-3,       // MP_SRC gain, S (model_discharge)
     parameter real DIS_SRC_KNEE = 349.3e-6,    // MP_SRC knee width, V (model_discharge)
@@ -52,24 +60,25 @@ module ldo_model #(
     parameter real DIS_BOOST_LIMIT = 18.77e-6, // amplifier boost limit, A (model_discharge)
 
     // DISCHARGE SENSOR SLOPE STAGE, OUTPUT FALL AT VOUT
-    parameter real DIS_SLOPE_KEEP = 0.5777,    // share of the fall that recovers slowly (model_discharge)
-    parameter real DIS_SLOPE_FAST = 7.523e-9,  // fast recovery, s (model_discharge)
-    parameter real DIS_SLOPE_HOLD = 148.2e-9,  // slow recovery, s (model_discharge)
-    parameter real DIS_SLOPE_TH = 0.09441,     // threshold, V (model_discharge)
-    parameter real DIS_SLOPE_KNEE = 0.03104,   // width of the threshold, V (model_discharge)
-    parameter real DIS_SLOPE_G = 5.093e-3,     // gain onto the gate, S (model_discharge)
-    parameter real DIS_SLOPE_LAG = 1.385e-9,   // lag, s (model_discharge)
-    parameter real DIS_GATE_LIMIT = 7.271e-3,  // MN_PD limit, A (model_pass_comp)
+    parameter real DIS_SLOPE_KEEP = 0.5864,    // share of the fall that recovers slowly (model_discharge)
+    parameter real DIS_SLOPE_FAST = 20.55e-9,  // fast recovery, s (model_discharge)
+    parameter real DIS_SLOPE_HOLD = 267.7e-9,  // slow recovery, s (model_discharge)
+    parameter real DIS_SLOPE_TH = 0.01314,     // threshold, V (model_discharge)
+    parameter real DIS_SLOPE_KNEE = 0.1279,    // parabola from the threshold to the line, V (model_discharge)
+    parameter real DIS_SLOPE_G = 0.01309,      // gain onto the gate, S (model_discharge)
+    parameter real DIS_SLOPE_LAG = 617.4e-12,  // lag, s (model_discharge)
+    parameter real DIS_SLOPE_DELAY = 1.324e-9, // delay ahead of the lag, s (model_discharge)
+    parameter real DIS_GATE_LIMIT = 0.01203,   // MN_PD limit, A (model_pass_comp)
 
     // CHARGE SENSOR LEVEL STAGE, ERRORS AT FB
-    parameter real CHG_DELAY = 16e-9,          // delay, s (model_charge)
-    parameter real CHG_LAG = 9.747e-9,         // lag after the delay, s (model_charge)
-    parameter real CHG_CH_REST = 32.09e-9,     // MP_CH current at rest, A (model_charge)
+    parameter real CHG_DELAY = 15.5e-9,        // delay, s (model_charge)
+    parameter real CHG_LAG = 9.828e-9,         // lag after the delay, s (model_charge)
+    parameter real CHG_CH_REST = 80.56e-9,     // MP_CH current at rest, A (model_charge)
     parameter real CHG_SK_REST = 427.1e-12,    // MN_SK current at rest, A (model_charge)
-    parameter real CHG_CH_DZ = 0.03559,        // MP_CH dead zone, V (model_charge)
-    parameter real CHG_CH_G = 27.11e-9,        // MP_CH gain, S (model_charge)
-    parameter real CHG_CH_KNEE = 0.01769,      // MP_CH knee width, V (model_charge)
-    parameter real CHG_CH_LIMIT = 4.302e-9,    // MP_CH limit, A (model_charge)
+    parameter real CHG_CH_DZ = 0.03695,        // MP_CH dead zone, V (model_charge)
+    parameter real CHG_CH_G = 87.44e-9,        // MP_CH gain, S (model_charge)
+    parameter real CHG_CH_KNEE = 0.01859,      // MP_CH knee width, V (model_charge)
+    parameter real CHG_CH_LIMIT = 13.79e-9,    // MP_CH limit, A (model_charge)
     parameter real CHG_SK_DZ = 0.02757,        // MN_SK dead zone, V (model_charge)
     parameter real CHG_SK_G = 4.294e-3,        // MN_SK gain, S (model_charge)
     parameter real CHG_SK_KNEE = 0.01239,      // MN_SK knee width, V (model_charge)
@@ -80,13 +89,14 @@ module ldo_model #(
     parameter real CHG_BOOST_LIMIT = 16.94e-6, // amplifier boost limit, A (model_charge)
 
     // CHARGE SENSOR SLOPE STAGE, OUTPUT RISE AT VOUT
-    parameter real CHG_SLOPE_KEEP = 0.1363,    // share of the rise that recovers slowly (model_charge)
-    parameter real CHG_SLOPE_FAST = 16.45e-9,  // fast recovery, s (model_charge)
-    parameter real CHG_SLOPE_HOLD = 190e-9,    // slow recovery, s (model_charge)
-    parameter real CHG_SLOPE_TH = 0.05418,     // threshold, V (model_charge)
-    parameter real CHG_SLOPE_KNEE = 9.828e-3,  // width of the threshold, V (model_charge)
-    parameter real CHG_SLOPE_G = 0.03592,      // gain onto the gate, S (model_charge)
-    parameter real CHG_SLOPE_LAG = 3.528e-9,   // lag, s (model_charge)
+    parameter real CHG_SLOPE_KEEP = 0.06552,   // share of the rise that recovers slowly (model_charge)
+    parameter real CHG_SLOPE_FAST = 22.72e-9,  // fast recovery, s (model_charge)
+    parameter real CHG_SLOPE_HOLD = 165.3e-9,  // slow recovery, s (model_charge)
+    parameter real CHG_SLOPE_TH = 2.091e-3,    // threshold, V (model_charge)
+    parameter real CHG_SLOPE_KNEE = 0.09019,   // parabola from the threshold to the line, V (model_charge)
+    parameter real CHG_SLOPE_G = 0.02973,      // gain onto the gate, S (model_charge)
+    parameter real CHG_SLOPE_LAG = 1.019e-9,   // lag, s (model_charge)
+    parameter real CHG_SLOPE_DELAY = 1.945e-9, // delay ahead of the lag, s (model_charge)
     parameter real CHG_GATE_LIMIT = 4.056e-3,  // MP_CH limit, A (model_pass_comp)
     parameter real CHG_CLAMP_VSG = 0.9227,     // V_SG at which the MP_CH clamp closes, V (model_pass_comp)
     parameter real CHG_CLAMP_SOFT = 1.101      // V_SG over which the clamp opens, V (model_pass_comp)
@@ -105,11 +115,16 @@ module ldo_model #(
     // STATE
     real v_load;
     real v_gate;
-    real v_fb;
+    real v_top;                            // cc_top, between R_Z and C_C, V
+    real v_move_fast, v_move_slow;         // parts of the pin's move that have not reached fb yet, V
+    real v_code_fast, v_code_slow;         // and of a code step
+    logic [4:0] v_code;
     real v_pin_last;
     real dv_load;                          // slope of the load voltage over the last step, V/s
     real dis_history [HISTORY];            // past errors at fb, V
     real chg_history [HISTORY];
+    real dis_target_history [HISTORY];    // past slope stage targets, A
+    real chg_target_history [HISTORY];
     int unsigned now;
     real dis_level, chg_level;             // level stages, delayed and lagged error at fb, V
     real dis_fast, dis_hold;               // slope stages, recovering output move, V
@@ -157,11 +172,14 @@ module ldo_model #(
         return current;
     endfunction
 
-    // Current above the stage's own rest value, which the circuit cancels
+    // The copy stays under its rest cancel until the move passes the threshold, so a slow fall
+    // of a few tens of mV puts no current onto the gate. A parabola over the knee joins the line.
     function automatic real threshold(input real move, input real level, input real knee, input real gain);
-        real current;
-        current = gain * knee * (soft_plus((move - level) / knee) - soft_plus(-level / knee));
-        return current > 0.0 ? current : 0.0;
+        real over;
+        over = move - level;
+        if (over <= 0.0) return 0.0;
+        if (over < knee) return gain * over * over / (2.0 * knee);
+        return gain * (over - knee / 2.0);
     endfunction
 
     function automatic real amplifier(input real error, input real tail, input real gate);
@@ -208,18 +226,22 @@ module ldo_model #(
 
     // INTEGRATION STEP
     always @(posedge clk) begin : step
-        real load, pin, gate, fb, slope, move;
-        real dis_l, chg_l, dis_f, dis_h, chg_f, chg_h, dis_i, chg_i;
+        real load, pin, gate, top, fb, slope, move, jump, move_fast, move_slow, code_fast, code_slow;
+        real dis_l, chg_l, dis_f, dis_h, chg_f, chg_h, dis_i, chg_i, dis_t, chg_t;
         real error, tail, clamp;
         real i_pd, i_src, i_ch, i_sk;
-        real i_gate, i_out;
+        real i_gate, i_out, i_zero;
         real c_gate, c_out, det, dv_gate, dv_out;
 
         // State, or the DC point on the first step
         if (started) begin
             load = v_load;
             gate = v_gate;
-            fb = v_fb;
+            top = v_top;
+            move_fast = v_move_fast;
+            move_slow = v_move_slow;
+            code_fast = v_code_fast;
+            code_slow = v_code_slow;
             slope = dv_load;
             dis_l = dis_level;
             chg_l = chg_level;
@@ -232,7 +254,11 @@ module ldo_model #(
         end else begin
             load = dc_pin(vin, vref, iload, code) - R_WIRE * iload;
             gate = dc_gate(vin, vref, iload, code);
-            fb = ratio(code) * (load + R_WIRE * iload);
+            top = gate;
+            move_fast = 0.0;
+            move_slow = 0.0;
+            code_fast = 0.0;
+            code_slow = 0.0;
             slope = 0.0;
             dis_l = 0.0;
             chg_l = 0.0;
@@ -248,6 +274,19 @@ module ldo_model #(
         pin = load + R_WIRE * (iload + C_L * slope);
         move = started ? pin - v_pin_last : 0.0;
 
+        // Divider
+        // fb is the resistive ratio of the pin less the parts of its moves and code steps still to come.
+        if (started && code != v_code) begin
+            jump = (ratio(code) - ratio(v_code)) * pin;
+            code_fast = code_fast + DIV_CODE_FAST * jump;
+            code_slow = code_slow + (1.0 - DIV_CODE_SHARE - DIV_CODE_FAST) * jump;
+        end
+        move_fast = move_fast + DIV_CAP_FAST * move - move_fast * DT / DIV_CAP_FAST_TAU;
+        move_slow = move_slow + (ratio(code) - DIV_CAP_RATIO - DIV_CAP_FAST) * move - move_slow * DT / DIV_TAU;
+        code_fast = code_fast - code_fast * DT / DIV_CODE_FAST_TAU;
+        code_slow = code_slow - code_slow * DT / DIV_CODE_SLOW_TAU;
+        fb = ratio(code) * pin - move_fast - move_slow - code_fast - code_slow;
+
         // Level stages
         error = vref - fb;
         dis_l = dis_l + (dis_history[(now + HISTORY - delay_steps(DIS_DELAY)) % HISTORY] - dis_l) * DT / DIS_LAG;
@@ -258,9 +297,11 @@ module ldo_model #(
         dis_h = dis_h - DIS_SLOPE_KEEP * move - dis_h * DT / DIS_SLOPE_HOLD;
         chg_f = chg_f + (1.0 - CHG_SLOPE_KEEP) * move - chg_f * DT / CHG_SLOPE_FAST;
         chg_h = chg_h + CHG_SLOPE_KEEP * move - chg_h * DT / CHG_SLOPE_HOLD;
-        dis_i = dis_i + (threshold(dis_f + dis_h, DIS_SLOPE_TH, DIS_SLOPE_KNEE, DIS_SLOPE_G) - dis_i)
+        dis_t = threshold(dis_f + dis_h, DIS_SLOPE_TH, DIS_SLOPE_KNEE, DIS_SLOPE_G);
+        chg_t = threshold(chg_f + chg_h, CHG_SLOPE_TH, CHG_SLOPE_KNEE, CHG_SLOPE_G);
+        dis_i = dis_i + (dis_target_history[(now + HISTORY - delay_steps(DIS_SLOPE_DELAY)) % HISTORY] - dis_i)
                         * DT / DIS_SLOPE_LAG;
-        chg_i = chg_i + (threshold(chg_f + chg_h, CHG_SLOPE_TH, CHG_SLOPE_KNEE, CHG_SLOPE_G) - chg_i)
+        chg_i = chg_i + (chg_target_history[(now + HISTORY - delay_steps(CHG_SLOPE_DELAY)) % HISTORY] - chg_i)
                         * DT / CHG_SLOPE_LAG;
 
         // Sensor outputs
@@ -283,26 +324,33 @@ module ldo_model #(
         i_out = pass_current(vin - gate, vin - pin) + i_src - i_sk - pin / DIV_RES - iload;
 
         // Charge balance
-        // (C_GS + C_C) dVg - C_C dVo = i_gate and (C_L + C_OUT + C_C) dVo - C_C dVg = i_out
-        c_gate = C_GS + C_C;
-        c_out = C_L + C_OUT + C_C;
-        det = c_gate * c_out - C_C * C_C;
-        dv_gate = (c_out * i_gate + C_C * i_out) / det;
-        dv_out = (C_C * i_gate + c_gate * i_out) / det;
+        // (C_GS + C_GD) dVg - C_GD dVo = i_gate - i_z, (C_L + C_OUT + C_GD) dVo - C_GD dVg = i_out + i_z
+        // and C_C (dVt - dVo) = i_z, with i_z = (Vg - Vt) / R_Z through the zero resistor
+        i_zero = (gate - top) / R_Z;
+        c_gate = C_GS + C_GD;
+        c_out = C_L + C_OUT + C_GD;
+        det = c_gate * c_out - C_GD * C_GD;
+        dv_gate = (c_out * (i_gate - i_zero) + C_GD * (i_out + i_zero)) / det;
+        dv_out = (C_GD * (i_gate - i_zero) + c_gate * (i_out + i_zero)) / det;
+        top = top + (dv_out + i_zero / C_C) * DT;
         gate = gate + dv_gate * DT;
         if (gate > vin) gate = vin;
         if (gate < 0.0) gate = 0.0;
 
-        // Divider
-        fb = fb + DIV_CAP_RATIO * dv_out * DT + (ratio(code) * pin - fb) * DT / DIV_TAU;
-
         v_load <= load + dv_out * DT;
         v_gate <= gate;
-        v_fb <= fb;
+        v_top <= top;
+        v_move_fast <= move_fast;
+        v_move_slow <= move_slow;
+        v_code_fast <= code_fast;
+        v_code_slow <= code_slow;
+        v_code <= code;
         v_pin_last <= pin;
         dv_load <= dv_out;
         dis_history[now] <= error;
         chg_history[now] <= -error;
+        dis_target_history[now] <= dis_t;
+        chg_target_history[now] <= chg_t;
         now <= (now + 1) % HISTORY;
         dis_level <= dis_l;
         chg_level <= chg_l;

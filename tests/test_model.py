@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -170,17 +171,101 @@ def test_ratio_law_known_answer():
         model.fit_ratio(codes, 0.6 + 0.00224 * codes)
 
 
-def test_feedback_step_known_answer():
+def test_feedback_step_known_answer_with_its_dip():
     time = np.arange(0, 1.5e-6, 1e-9)
     vout = np.where(time < 101e-9, 1.8, 1.81)
     after = np.clip(time - 101e-9, 0, None)
-    fb = 1.2 + np.where(time < 101e-9, 0.0, 0.01 * (0.667 + (0.70 - 0.667) * np.exp(-after / 150e-9)))
-    first, final, tau = model.fit_feedback(time, vout, fb, 100e-9, 101e-9)
-    assert first == pytest.approx(0.70, abs=1e-3)
-    assert final == pytest.approx(0.667, abs=1e-3)
-    assert tau == pytest.approx(150e-9, rel=0.03)
-    with pytest.raises(model.ModelError):
+    law = model.feedback_law(after, 0.645, -0.13, 7e-9, 0.667, 150e-9)
+    fb = 1.2 + np.where(time < 101e-9, 0.0, 0.01 * law)
+    first, fast, fast_tau, final, slow_tau, worst = model.fit_feedback(time, vout, fb, 100e-9, 101e-9)
+    assert (first, fast, final) == pytest.approx((0.645, -0.13, 0.667), abs=2e-3)
+    assert (fast_tau, slow_tau) == pytest.approx((7e-9, 150e-9), rel=0.05)
+    assert worst < 1e-3
+    with pytest.raises(model.ModelError, match="no VOUT step"):
         model.fit_feedback(time, np.full(len(time), 1.8), fb, 100e-9, 101e-9)
+    with pytest.raises(model.ModelError, match="too short"):
+        model.fit_feedback(time[:110], vout[:110], fb[:110], 100e-9, 101e-9)
+
+
+def test_feedback_law_known_points():
+    assert model.feedback_law(0.0, 0.645, -0.13, 7e-9, 0.667, 150e-9) == pytest.approx(0.645)
+    assert model.feedback_law(1e-3, 0.645, -0.13, 7e-9, 0.667, 150e-9) == pytest.approx(0.667)
+    dip = model.feedback_law(30e-9, 0.645, -0.13, 7e-9, 0.667, 150e-9)
+    assert dip == pytest.approx(0.667 + 0.13 * math.exp(-30 / 7) - 0.152 * math.exp(-0.2))
+    assert dip < 0.55
+
+
+def gate_node(frequency, ground=1.6e-12, direct=0.5e-12, miller=8.5e-12, zero=600.0, conductance=0.1e-6):
+    omega = 2 * np.pi * frequency
+    branch = model.series_branch(omega, miller, zero)
+    return (frequency, conductance + 1j * omega * (ground + direct) + branch), (frequency, 1j * omega * direct + branch)
+
+
+def test_gate_node_fit_known_answer():
+    (low, coupling), (high, _) = gate_node(1e6), gate_node(30e6)
+    ground, direct, miller, zero = model.fit_gate_node(low, high, coupling)
+    assert ground == pytest.approx(1.6e-12, rel=0.01)
+    assert direct == pytest.approx(0.5e-12, rel=0.02)
+    assert miller == pytest.approx(8.5e-12, rel=0.005)
+    assert zero == pytest.approx(600.0, rel=0.005)
+
+
+def test_gate_node_fit_refuses_wrong_sign_swapped_points_and_no_resistor():
+    (low, coupling), (high, _) = gate_node(1e6), gate_node(30e6)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node((low[0], -low[1]), (high[0], -high[1]), coupling)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node(high, low, coupling)
+    (low, coupling), (high, _) = gate_node(1e6, zero=0.0), gate_node(30e6, zero=0.0)
+    with pytest.raises(model.ModelError):
+        model.fit_gate_node(low, high, coupling)
+
+
+CODE_TRUTH = (0.1, 0.3, 50e-9, 500e-9)
+
+
+def code_record(before, after, truth=CODE_TRUTH):
+    time = np.arange(0, 4.1e-6, 0.5e-9)
+    elapsed = np.clip(time - 100.1e-9, 0, None)
+    response = np.where(time < 100.1e-9, 0.0, model.code_step_law(elapsed, *truth))
+    return time, before + (after - before) * response
+
+
+def test_code_step_known_answer_both_ways():
+    for before, after in ((1.2011, 1.1700), (1.1700, 1.2011)):
+        time, fb = code_record(before, after)
+        *fit, worst = model.fit_code_step(time, fb, before, after, 100.1e-9)
+        assert fit == pytest.approx(CODE_TRUTH, rel=0.02)
+        assert worst < 1e-3
+
+
+def test_code_step_that_starts_against_the_step_has_no_share_at_once():
+    truth = (-0.03, 0.2, 40e-9, 600e-9)
+    time, fb = code_record(1.2011, 1.1700, truth)
+    share, fast, fast_tau, slow_tau, worst = model.fit_code_step(time, fb, 1.2011, 1.1700, 100.1e-9)
+    assert share == 0.0
+    assert fast == pytest.approx(0.17, abs=0.03)
+    assert slow_tau == pytest.approx(600e-9, rel=0.05)
+    assert worst < 0.03
+
+
+def test_code_step_law_known_points():
+    assert model.code_step_law(0.0, *CODE_TRUTH) == pytest.approx(0.1)
+    assert model.code_step_law(50e-9, *CODE_TRUTH) == pytest.approx(1 - 0.3 / math.e - 0.6 * math.exp(-0.1))
+    assert model.code_step_law(1e-3, *CODE_TRUTH) == pytest.approx(1.0)
+
+
+def test_code_step_refuses_no_step_short_record_wrong_sign_and_garble():
+    time, fb = code_record(1.2011, 1.1700)
+    with pytest.raises(model.ModelError, match="no step"):
+        model.fit_code_step(time, fb, 1.2011, 1.2011, 100.1e-9)
+    with pytest.raises(model.ModelError, match="too short"):
+        model.fit_code_step(time[:4000], fb[:4000], 1.2011, 1.1700, 100.1e-9)
+    with pytest.raises(model.ModelError, match="code step"):
+        model.fit_code_step(time, fb, 1.1700, 1.2011, 100.1e-9)
+    fb[3000] = float("nan")
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.fit_code_step(time, fb, 1.2011, 1.1700, 100.1e-9)
 
 
 def test_clamp_known_answer():
@@ -203,16 +288,42 @@ def test_first_order_known_answer():
     assert result[-1] == pytest.approx(2.0)
 
 
+def test_slope_threshold_is_zero_below_and_known_above():
+    level, knee, gain = 0.05, 0.01, 10e-3
+    assert model.threshold_current(0.049, level, knee, gain) == 0.0
+    assert model.threshold_current(-0.2, level, knee, gain) == 0.0
+    assert model.threshold_current(0.055, level, knee, gain) == pytest.approx(10e-3 * 0.005 ** 2 / 0.02)
+    assert model.threshold_current(0.10, level, knee, gain) == pytest.approx(10e-3 * 0.045)
+    assert model.threshold_current(0.060, level, knee, gain) == pytest.approx(10e-3 * 0.005)
+
+
+def test_slope_stage_puts_nothing_on_the_gate_for_a_slow_fall():
+    params = (0.59, 20e-9, 260e-9, 0.013, 0.128, 13e-3, 0.6e-9, 1.3e-9)
+    step = model.FIT_STEP
+    time = np.arange(0, 3e-6, step)
+    slow = 0.045 * np.clip(time / 1e-6, 0, 1)
+    fast = 0.3 * np.clip(time / 10e-9, 0, 1)
+    assert float(np.max(model.slope_stage(params, slow, step))) == 0.0
+    assert float(np.max(model.slope_stage(params, fast, step))) > 100e-6
+
+
+def test_slope_fit_refuses_a_stage_that_never_fires():
+    move = np.linspace(0, 0.1, 200)
+    with pytest.raises(model.ModelError, match="never drove"):
+        model.fit_slope([(move, np.zeros(200))])
+
+
 def test_slope_stage_fit_recovers_its_own_parameters():
-    truth = (0.25, 2e-9, 250e-9, 0.05, 0.006, 14e-3, 4.4e-9)
+    truth = (0.25, 2e-9, 250e-9, 0.05, 0.006, 14e-3, 4.4e-9, 2e-9)
     step = model.FIT_STEP
     windows = []
     for size, fall in ((0.1, 4e-9), (0.2, 6e-9), (0.3, 10e-9)):
         time = np.arange(0, model.SLOPE_WINDOW, step)
         move = size * np.clip((time - 2e-9) / fall, 0, 1) * np.clip(1 - (time - 2e-9 - fall) / 20e-9, 0, 1)
         windows.append((move, model.slope_stage(truth, move, step)))
-    params, misfit = model.fit_slope(windows, start=(0.4, 4e-9, 100e-9, 0.06, 0.01, 10e-3, 3e-9))
+    params, misfit = model.fit_slope(windows, start=(0.4, 4e-9, 100e-9, 0.06, 0.01, 10e-3, 3e-9, 1e-9))
     assert misfit < 0.02
+    assert params[7] == pytest.approx(2e-9, abs=0.3e-9)
     for size, fall in ((0.25, 8e-9),):
         time = np.arange(0, model.SLOPE_WINDOW, step)
         move = size * np.clip((time - 2e-9) / fall, 0, 1)
