@@ -1,6 +1,6 @@
 # Real-number model of the regulator
 
-model/ldo_model.sv is a SystemVerilog model of the regulator with real ports. It works the same two-node charge balance as the hand check (gate node C_gs + C_c, output node C_L + C_c, the 0.5 ohm wire to the load's 200 pF) and gives each block its own law. The pass current is a function of V_SG and V_SD, and the amplifier is a gm with its slew limit and boosted tail. Each sensor has level outputs with a dead zone, gain and limit behind a delay, and a slope stage onto the gate. The divider is a code-to-ratio law with the speed-up capacitors. Each rising edge of clk advances the model by one forward Euler step of DT (10 ps). There are no events or timers. On its first step the model starts at the DC point for the inputs it sees, and before that step its outputs already show that point.
+model/ldo_model.sv is a SystemVerilog model of the regulator with real ports. It balances charge on three nodes, as the hand check's R_z node does: the pass gate, cc_top between the zero resistor R_Z and the Miller capacitor C_C, and the output, with a direct C_GD from gate to output and the 0.5 ohm wire to the load's 200 pF. Each block has its own law. The pass current is a function of V_SG and V_SD, and the amplifier is a gm with its slew limit and boosted tail. Each sensor has level outputs with a dead zone, gain and limit behind a delay, and a slope stage onto the gate. The divider is a code-to-ratio law with the speed-up capacitors' share of a fast move and two settling times for a move of the pin and for a code step. Each rising edge of clk advances the model by one forward Euler step of DT (10 ps). There are no events or timers. On its first step the model starts at the DC point for the inputs it sees, and before that step its outputs already show that point.
 
 The parameters default to the fit at tt. The model bench (`model` in signoff/ldo.toml, benches/model.py) fits them again at every corner from block simulations through the netlist that signoff gives it, with the four drawn cells extracted, and then runs the model's load step. The trim logic's Verilator bench instantiates the model.
 
@@ -22,18 +22,21 @@ Note that vref is the voltage at the amplifier, after the 10 kohm source of the 
 
 With V_g the gate, V_o the output and the currents taken into each node,
 
-    (C_GS + C_C) dV_g/dt - C_C dV_o/dt = i_amp - i_pd + i_ch
-    (C_L + C_OUT + C_C) dV_o/dt - C_C dV_g/dt = I_pass + i_src - i_sk - V_pin/R_div - I_load
+    (C_GS + C_GD) dV_g/dt - C_GD dV_o/dt = i_amp - i_pd + i_ch - i_z
+    (C_L + C_OUT + C_GD) dV_o/dt - C_GD dV_g/dt = I_pass + i_src - i_sk - V_pin/R_div - I_load + i_z
+    C_C (dV_t/dt - dV_o/dt) = i_z,  i_z = (V_g - V_t)/R_Z
     V_pin = V_load + R_wire (I_load + C_L dV_load/dt)
 
-The output node is the load, and the pin (which the divider and the sensors see) sits above it by the wire's drop. These are the two-node equations of the hand check, as design review R6 asks, and not the single-node droop equations of Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (section II), which leave C_L out.
+V_t is cc_top. For the first R_Z C_C (about 5 ns) a gate current meets C_GS and C_GD alone, which is why the slope stages move the gate about four times faster than through C_c. The output node is the load, and the pin (which the divider and the sensors see) sits above it by the wire's drop. These are the hand check's equations with its third node, as design review R6 and R35 ask, and not the single-node droop equations of Lee and Kim, "Circuit Design of Voltage Down Converter for High Speed Application" (section II), which leave C_L out.
 
 The blocks obey
 
     I_pass = I_S ln^2(1 + exp((V_SG - V_K)/S)) (1 + lambda (V_SD - V_SD0))
     i_amp  = I_tail tanh((fb - vref - V_os)/V_lin) - g_out (V_g - V_g0)
     I_tail = I_tail0 + boost_dis + boost_chg,  V_lin = V_lin0 (I_tail/I_tail0)^p
-    dfb/dt = k dV_o/dt + (r(code) V_pin - fb)/tau_div,  r(code) = r_0 - code dr
+    fb = r(code) V_pin - m_f - m_s - c_f - c_s,  r(code) = r_0 - code dr
+
+A move dV of the pin reaches fb in three parts: k dV at once through the speed-up capacitors, a part a_f dV (negative, a dip as that charge spreads into the tap tree) that settles with tau_f, and the rest (r - k - a_f) dV with tau_div, so m_f and m_s are the parts still missing and each decays with its own time. A code step with VOUT held behaves alike, with a share at once, a share settling with about 70 ns and the rest with about 490 ns at tt (c_f and c_s). At ss_hot, ff_hot and ss_cold fb first kicks against the step, so the share at once is held at zero there.
 
 Each sensor's level stage takes its error at fb (vref - fb for the discharge sensor, fb - vref for the charge sensor), delays it by D and passes it through a first-order lag. Each level output is a soft dead zone, zero at no error and clipped at its limit, on top of its small rest current:
 
@@ -44,7 +47,12 @@ The knee W lets the output start below e_dz, as the regenerative stages do (MN_S
 Each slope stage follows the output's move m at the pin (a fall for the discharge sensor, a rise for the charge sensor). A share K of the move recovers slowly and the rest quickly:
 
     dx_f/dt = (1 - K) dm/dt - x_f/tau_f,   dx_h/dt = K dm/dt - x_h/tau_h
-    i_target = G W [ln(1 + exp((x_f + x_h - X)/W)) - ln(1 + exp(-X/W))]
+    x = x_f + x_h
+    i_target = 0                  for x <= X
+             = G (x - X)^2/(2W)   for X < x < X + W
+             = G (x - X - W/2)    above
+
+A slope stage puts no current onto the gate until the recovering move passes its threshold, because its copy stays under its rest cancel until then, and a slow fall of a few tens of mV (the output after a lowered trim code) leaves the amplifier alone to move the gate, as in the circuit. A soft threshold in its place put about 0.7 uA onto the gate on such a fall, which took most of the amplifier's 1.1 uA and held the model's code steps back. Each stage also has a delay ahead of its lag, and its slow recovery is capped at 1 us because the fit windows of 80 ns see nothing slower.
 
 The gate current follows i_target through a lag and stops at the device's limit. MP_CH's current is also scaled by its clamp, which opens linearly from V_SG = V_cl over V_w. The hand check took the slope stage as a constant C_d times the output's slope. In the block decks the gate current keeps flowing while a fall is held and decays over about 150 ns, and a 100 mV droop barely fires the stage while 300 mV gives 0.7 mA, so the model gives the stage a threshold in output move, with two recovery times, instead.
 
@@ -56,37 +64,37 @@ Every parameter but the bench's load (C_L, R_WIRE) and the step DT comes from a 
 
 | Parameters | Deck | Stimulus | Fit |
 |---|---|---|---|
-| C_GS, C_C, C_OUT | model_nodes.sp.in | ldo_core from ldo_top with its gate net and VOUT held, AC at 10 MHz, gate at its 0.1 and 10 mA levels | mean of the two levels |
-| DIV_CAP_RATIO, DIV_TAU | model_nodes.sp.in | 10 mV step on VOUT in 1 ns | fb's share at once, one exponential for the rest |
+| C_GS, C_C, R_Z, C_OUT | model_nodes.sp.in | ldo_core from ldo_top with its gate net and VOUT held, the gate's admittance at 1 and 30 MHz, gate at its 0.1 and 10 mA levels | two-point fit of C_GS in parallel with R_Z and C_C in series, mean of the two levels |
+| C_GD | model_nodes.sp.in | gate current per volt of VOUT at 1 MHz, with the amplifier's and sensors' fb inputs held | imaginary part over omega |
+| DIV_CAP_RATIO, DIV_CAP_FAST, DIV_CAP_FAST_TAU, DIV_TAU | model_nodes.sp.in | 10 mV step on VOUT in 1 ns | fb's share at once and two exponentials for the rest, on the whole record |
+| DIV_CODE_SHARE, DIV_CODE_FAST, DIV_CODE_FAST_TAU, DIV_CODE_SLOW_TAU | model_divider.sp.in | code step from 16 to 24 with VOUT held and an fb gate load, 4.1 us | share at once and two exponentials, on the whole record |
 | PASS_IS, PASS_VT, PASS_SLOPE, PASS_LAMBDA | model_pass.sp.in | ldo_pass, V_SG swept at VOUT of 1.8 and 1.5 V | least squares on ln I from 30 uA to 20 mA, lambda from the two sweeps between 0.1 and 10 mA |
 | AMP_TAIL, AMP_VLIN, AMP_VLIN_POWER, AMP_OFFSET, AMP_GOUT | model_amp.sp.in | ldo_error_amp with ldo_bias, fb swept 100 mV each side of vref at the light-load gate, at the heavy-load gate and with 20 uA sunk from the tail | zero crossing, half the swing, gm over 1.5 mV each side of balance |
 | DIV_RATIO_0, DIV_RATIO_STEP, DIV_RES | model_divider.sp.in | ldo_divider at all 32 codes, VOUT at 1.8 V | straight line in code |
 | DIS_GATE_LIMIT, CHG_GATE_LIMIT, CHG_CLAMP_VSG, CHG_CLAMP_SOFT | model_pass_comp.sp.in | ldo_pass_comp with drv_ch at 0 V and the gate swept, then drv_pd at VIN | largest current, 10 and 90% points |
 | DIS level outputs and rests | model_discharge.sp.in | fb swept from 10 mV above to 200 mV below vref | line through the 20 to 80% points of each output as a start, then least squares of the soft law on every point below 80% |
 | DIS_DELAY, DIS_LAG | model_discharge.sp.in | fb steps of 40, 100 and 200 mV with VOUT held | MP_SRC current, delays on a 0.5 ns grid with a golden-section search of the lag |
-| DIS_SLOPE_* | model_discharge.sp.in | six VOUT droops of 100 to 300 mV in 4 to 15 ns, five of them turning back at their extreme, with fb held | MN_PD current, Nelder-Mead from a fixed start |
+| DIS_SLOPE_* | model_discharge.sp.in | six VOUT droops of 100 to 300 mV in 4 to 15 ns, five of them turning back at their extreme, with fb held | gate current of MN_PD and MN_LV, Nelder-Mead from a fixed start, delay included |
 | CHG_* | model_charge.sp.in | the same, mirrored, with the gate at its 10 mA level | as the discharge sensor, with the coupling of C_c onto the gate source taken from a first fall and removed |
 
 ## Agreement with the transistors
 
-The model bench prints undershoot_model_mv at every corner. At tt it also runs the step bench's load-on edge through the same netlist and prints undershoot_error_mv, the absolute difference, against which the specification allows 25 mV. The model figures below are from `make model-load-range` (the model bench at each corner into build/model/CORNER, four drawn cells extracted), and they equal those of the whole run that the README names.
+The model bench prints undershoot_model_mv at every corner. At tt it also runs the step bench's load-on edge through the same netlist and prints undershoot_error_mv, the absolute difference, against which the specification allows 25 mV. The figures below are from the model bench at each corner (`signoff sim signoff/ldo.toml model --corner CORNER`, four drawn cells extracted) on the sources of commit 3046f7d, whose circuit is that of the final commit.
 
-| Corner | Model | Transistors | Difference |
-|---|---|---|---|
-| tt | 264.2 mV | 274.5 mV (model bench's own step run) | 10.4 mV |
-| ss_cold | 231.0 mV | 230.2 mV | 0.8 mV |
-| ss_hot | 312.6 mV | 313.0 mV | 0.4 mV |
-| ff_hot | 291.6 mV | 307.4 mV | 15.8 mV |
+| Corner | R_Z | C_C | Model | Transistors | Difference |
+|---|---|---|---|---|---|
+| tt | 598 ohm | 8.49 pF | 199.5 mV | 218.0 mV (model bench's own step run) | 18.5 mV |
+| ss_cold | 659 ohm | 9.49 pF | 170.7 mV | 185.1 mV | 14.4 mV |
+| ss_hot | 698 ohm | 9.49 pF | 225.5 mV | 232.4 mV | 6.9 mV |
+| ff_hot | 531 ohm | 7.55 pF | 227.6 mV | 251.0 mV | 23.3 mV |
 
-The transistor figures at ss_cold, ss_hot and ff_hot are the step bench's figures from the whole run that the README names, on the same extracted core, and were not rerun by the model bench. Its own run at tt stops 1 us after the edge and reads 274.5 mV, against 272.4 mV from the step bench's full run. The model misses the specification's 250 mV at tt, ss_hot and ff_hot, as the transistors do.
+The transistor figures at ss_cold, ss_hot and ff_hot are the step bench's (`signoff sim signoff/ldo.toml step --samples 0` at each corner, same circuit, extracted core), which the model bench does not rerun. R_Z is the 600 ohm resistor at each corner's resistor spread. The model stays below the transistors, most at ff_hot, because its fitted slope delay (1.4 ns at tt) is shorter than the 3.4 to 4.7 ns that the step bench reads from the 20 mV crossing to 0.1 mA of gate pull-down.
 
-Code steps from 16 to 24 and back at 1 mA are also run at tt on both, and read 3.75 us after the step, when trim_sar takes its decision. By then the transistors are within 0.01 mV of their final output both ways, and the model within 0.01 mV after the rise and 0.64 mV after the fall. The model falls more slowly than the transistors after a code is lowered. In a scratch run of both at 100 ns spacing, 24 to 16 was 22.6 mV short after 750 ns and 7.0 mV after 1.75 us on the model, against 4.4 mV and 0.1 mV on the transistors. Over a slow fall of a few tens of mV the discharge slope stage's soft threshold still puts about 0.7 uA onto the gate, which takes most of the amplifier's 1.1 uA. That is why trim_sar holds each bit for 16 clocks and not 8 (doc/failures.md). The model's DC output at 0.1 mA and tt is 1.8026 V.
-
-The model bench took 4.5 minutes at tt on one core, most of it in the two sensor decks and the three transistor runs, and 2 to 4 minutes at the other corners.
+Code steps from 16 to 24 and back at 1 mA are also run at tt on both and read when trim_sar takes its decision after the code moves. With the threshold law both directions end within 0.02 mV on the model 3.75 us after the step, against 9.99 mV short after the fall with the soft threshold. In a closed-loop comparison at 100 ns spacing the model's shortfall after 16 to 24 reads 43.0, 28.3, 17.4, 9.2 and 4.9 mV at 0.1, 0.3, 0.5, 0.75 and 1 us, against 43.7, 29.6, 16.9, 6.8 and 2.1 mV on the transistors, so the model's tail after 750 ns is still slower.
 
 ## Long records
 
-These come from the model, with the parameters that the model bench fitted at each corner, and not from the transistors. They were made on the sources of commit 3d2bb8c by `make model-load-range model-trim-codes`, which runs the model bench at each corner into build/model/CORNER and then the model alone (Verilator) from the parameters in that folder.
+These come from the two-node model that preceded R_Z, with the parameters that the model bench fitted at each corner, and not from the transistors, and they have not been made again with the three-node model. They were made on the sources of commit 3d2bb8c by `make model-load-range model-trim-codes`, which runs the model bench at each corner into build/model/CORNER and then the model alone (Verilator) from the parameters in that folder.
 
 Undershoot in mV for steps from 0.1 mA to each load with a 5 ns edge:
 
