@@ -70,7 +70,7 @@ MAX_DELAY = 35e-9            # the model keeps 40 ns of error history
 # CODE STEP
 # Code 16 to 24 and back, the largest steps after trim's first decision, at the trim load.
 CODE_STEP_AT = 8e-6
-CODE_STEP_WAIT = 3.75e-6      # fifteen 4 MHz clocks, from a code change to trim_sar's decision
+CODE_STEP_WAIT = 2.25e-6      # nine 4 MHz clocks, from a code change to trim_sar's decision
 CODE_STEP_HOLD = 6e-6
 CODE_STEP_LOAD = 1e-3
 CODE_STEP_SETTLE = 1e-6      # the model starts at its DC point, so it needs less time than the circuit

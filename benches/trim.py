@@ -30,9 +30,9 @@ set ngbehavior=hsa
 T_EN = 300e-9
 CLOCK_DELAY = 1.75e-6      # first CLK rising edge
 CLOCK_PERIOD = 250e-9
-T_START = 1.95e-6          # seen at the edge of 2.0 us, done 80 edges later
-TRIM_READ = 22.05e-6
-TRIM_STOP = 22.1e-6
+T_START = 1.95e-6          # seen at the edge of 2.0 us, done 50 edges later
+TRIM_READ = 14.55e-6
+TRIM_STOP = 14.6e-6
 LOAD_EDGE = 10e-9
 
 # The judged loads follow each other after power-up, then the fuse input is

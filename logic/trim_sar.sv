@@ -12,11 +12,11 @@ module trim_sar (
 );
 
     // SETTLING
-    // Each bit is held for 16 edges, so the comparator decides 3.75 us after
-    // the code moves. The transistors settle a code step to 0.1 mV in 1.75 us,
-    // but the regulator model falls more slowly after a bit is cleared, and
-    // with 8 edges its Verilator bench ended 8 trims one code low.
-    localparam int EDGES_PER_BIT = 16;
+    // Each bit is held for 10 edges, so the comparator decides 2.25 us after
+    // the code moves. A code step of the transistors at 1 mA is then within
+    // 0.1 mV of its end (16 to 24 and back, tt, ss_hot and ss_cold). With 8
+    // edges the Verilator bench against the model ended 3 near-tie trims high.
+    localparam int EDGES_PER_BIT = 10;
     localparam int PHASE_BITS = $clog2(EDGES_PER_BIT);
     localparam logic [PHASE_BITS-1:0] LAST_PHASE = PHASE_BITS'(EDGES_PER_BIT - 1);
 
@@ -29,7 +29,7 @@ module trim_sar (
     // SEARCH
     // A bit is set at phase 0 and the comparator fires on every edge after
     // it. The decision taken on the edge that moves phase to LAST_PHASE,
-    // 3.75 us after the code moved, is sampled together with the next edge,
+    // 2.25 us after the code moved, is sampled together with the next edge,
     // before the comparator's next result can reach cmp.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -15,7 +15,7 @@ module trim_sar_model_tb;
     localparam real HALF_PERIOD = 125.0;      // ns, CLK at 4 MHz
     localparam int  CODES = 32;
     localparam int  MSB_CODE = 16;
-    localparam int  DECISION_EDGES = 16;
+    localparam int  DECISION_EDGES = 10;
     localparam int  TRIM_EDGES = 5 * DECISION_EDGES;
     localparam int  HOLD_EDGES = 3 * DECISION_EDGES;
     localparam int  IDLE_EDGES = 8;
