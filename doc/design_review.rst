@@ -196,9 +196,9 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
    * - M2
      - The trim wait of 750 ns is about four loop time constants, not six.
      - moderate
-     - trim_sar holds each bit for 16 CLK edges and decides 3.75 us after the code moves; done rises after 80 edges.
+     - trim_sar holds each bit for 10 CLK edges and decides 2.25 us after the code moves; done rises after 50 edges.
      - trim_rtl: the Verilator bench against the model checks that every trim ends on the code nearest the target; trim bench on the transistors.
-     - With 750 ns the bench failed 35 of 1335 checks, each a final code one off, and with 8 edges 8 checks, because the model falls more slowly than the transistors after a bit is cleared. With 16 edges it fails none (trim_rtl in the whole run that the README names), and the transistor trim rows hold.
+     - With 750 ns the bench failed 35 of 1335 checks, each a final code one off, and with 8 edges 8 checks, because the model falls more slowly than the transistors after a bit is cleared. With 16 edges it failed none. With the three-node model and its threshold law for the slope stages, 10 edges fail none and 8 edges fail 3 near-tie checks (trim_rtl), so 10 stand and the trim deck simulates 14.6 us instead of 22.1 us.
    * - M3
      - A fault planted in a drawn cell's schematic no longer reaches the models configuration.
      - moderate

@@ -147,7 +147,7 @@ The circuit departs from the architecture where simulation showed the plan wrong
 - MP_CH's clamp is a native source follower from a replica of one pass finger at about 1 uA.
 - ldo_bias couples the enable lines onto nbias and pbias at wake.
 - The divider is 1.05 Mohm (1.7 uA at tt) with 0.35 um wide long segments, because at 1.41 um their 0.7 pF of poly capacitance made a code step overshoot. The taps stay 1.41 um wide. Its speed-up pair is 0.60 and 0.10 pF, so that a code step settles to 0.1 mV within 2.1 us at every corner on the schematic.
-- trim_sar holds each bit for 16 CLK edges, so it decides 3.75 us after the code moves and raises done after 80 edges (20 us), instead of three clocks and 20 edges. The Verilator bench against the model needs that wait (doc/failures.md).
+- trim_sar holds each bit for 10 CLK edges, so it decides 2.25 us after the code moves and raises done after 50 edges (12.5 us), instead of three clocks and 20 edges. The Verilator bench against the model needs that wait (doc/failures.md).
 - ldo_top.spice holds ldo_core (the regulation loop and the wire loads between cells) and ldo_shifters, so that loop_ac can open the loop at fb with the real level shifters in place.
 
 ## Layout of the tree

@@ -205,4 +205,8 @@ The Verilator bench (logic/tb/trim_sar_model_tb.sv, run by trim_rtl) trims the m
 | 2 | 8 edges a bit (1.75 us) | 8, each a trim that ended one code low after a bit was cleared | hard dead zones |
 | 3 | 16 edges a bit (3.75 us) | 0 | hard dead zones, and again with the soft dead zones of doc/model.md |
 
-Attempt 3 stands. The transistors settle a code step to 0.1 mV in 1.75 us (doc/model.md), so the longer wait is set by the model's slower fall. To bring the model's fall closer, a slow 50 mV fall over 100 ns was added to the slope stages' fit in a scratch copy (`signoff sim signoff/ldo.toml model --corner tt`). The model's 24 to 16 step was still 6.5 mV short 1.75 us after it, against 6.9 mV without the added fall and 0.03 mV on the transistors, so the soft threshold itself leaks and 8 edges was not tried again.
+| 4 | 8 edges, three-node model with a hard slope threshold and two-time-constant divider laws | 3, each a near tie (code 12 at 0.29 mV above target kept) | threshold law |
+| 5 | 10 edges (2.25 us), same model | 0 | threshold law |
+| 6 | 12 edges (2.75 us), same model | 0 | threshold law |
+
+Attempt 5 stands, and the transistors are then within 0.1 mV of a code step's end at tt, ss_hot and ss_cold (code steps 16 to 24 and back at 1 mA, copies of the model bench's transistor decks read at 2.25 us). Before it, attempt 3 stood. The transistors settle a code step to 0.1 mV in 1.75 us (doc/model.md), so the longer wait is set by the model's slower fall. To bring the model's fall closer, a slow 50 mV fall over 100 ns was added to the slope stages' fit in a scratch copy (`signoff sim signoff/ldo.toml model --corner tt`). The model's 24 to 16 step was still 6.5 mV short 1.75 us after it, against 6.9 mV without the added fall and 0.03 mV on the transistors, so the soft threshold itself leaks and 8 edges was not tried again.

@@ -75,7 +75,7 @@ With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, a
 
 ### Trim
 
-The tester applies 3.3 V, 27 C, a 1 mA load and VTARGET = 1.80 V, and clocks CLK at 4 MHz. trim_sar sets each code bit from the MSB, holds it for 16 clocks, takes CMP's decision from 3.75 us after the code moved, and clears the bit when VOUT is above target. After 80 clocks (20 us) it raises done and holds the code, which is then stored in the part's non-volatile storage. From reset until a trim starts, trim_sar passes the stored code to CODE, so a trimmed part comes up at its code with CLK held low. The LSB is 0.29 to 0.36% of 1.80 V and the quantisation is one-sided, so a trimmed part sits at or below the target by less than one LSB before drift.
+The tester applies 3.3 V, 27 C, a 1 mA load and VTARGET = 1.80 V, and clocks CLK at 4 MHz. trim_sar sets each code bit from the MSB, holds it for 10 clocks, takes CMP's decision from 2.25 us after the code moved, and clears the bit when VOUT is above target. After 50 clocks (12.5 us) it raises done and holds the code, which is then stored in the part's non-volatile storage. From reset until a trim starts, trim_sar passes the stored code to CODE, so a trimmed part comes up at its code with CLK held low. The LSB is 0.29 to 0.36% of 1.80 V and the quantisation is one-sided, so a trimmed part sits at or below the target by less than one LSB before drift.
 
 | trim_sar port | Direction | Function |
 |---|---|---|
@@ -185,7 +185,7 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 - Supply rejection at 1 MHz and 10 mA is 1.3 dB, because the loop gain is near unity there.
 - The output peaks at up to 2.03 V after the load-off step at ff_hot.
 - The real-number model misses the undershoot limit where the transistors do. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).
-- The model falls more slowly than the transistors after a code is lowered, so trim_sar's wait of 3.75 us a bit is set by its bench against the model. The transistors settle a code step to 0.1 mV in 1.75 us.
+- trim_sar's wait of 2.25 us a bit is set by its bench against the model, which fails 3 near-tie trims with 1.75 us. The transistors end a code step within 0.4 mV after 1.75 us and within 0.1 mV after 2.25 us.
 - trim_sar passes stored_code straight to CODE from reset, so an unknown stored code is an unknown CODE. The reset test counts these five bits and the row stays unmet.
 - trim_sar's reset is not synchronised to CLK, and done stays high until the next reset. The flow was timed with one nominal RC extraction for both corners, and its GDS was not checked by LVS or KLayout DRC.
 - The model has no enable, power-down or wake.

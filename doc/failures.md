@@ -77,5 +77,5 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 ## Trim logic and model
 - **Trim logic image not found from a clone with capitals in its path.** ngspice lower-cases the string in a .model's sim_args, so from a clean clone in a mktemp folder (/work/ci.WCHa/...) Icarus could not open trim_sar_cosim.vvp, and every trim run ended with "mismatched XSPICE/co-simulator input counts", which the trim bench refused. Fix: the trim bench copies the image into each run folder and names it there by a lower-case relative name.
 
-- **Trim wait too short for the nearest code.** trim_sar took each decision 750 ns after the code moved, as planned. A code step from 16 to 24 at 1 mA is still 4.6 mV (0.8 LSB) short on the transistors after 750 ns (model bench, tt), and the Verilator bench against the model ended 35 of its trims one code off the nearest (trim_rtl). Fix: each bit is held for 16 CLK edges (3.75 us) and done rises after 80 edges. With 8 edges the bench still ended 8 trims low, because the model falls more slowly than the transistors after a bit is cleared (doc/model.md).
+- **Trim wait too short for the nearest code.** trim_sar took each decision 750 ns after the code moved, as planned. A code step from 16 to 24 at 1 mA is still 4.6 mV (0.8 LSB) short on the transistors after 750 ns (model bench, tt), and the Verilator bench against the model ended 35 of its trims one code off the nearest (trim_rtl). Fix: each bit was held for 16 CLK edges (3.75 us). With 8 edges the bench still ended 8 trims low, because the model's soft slope threshold held its fall back after a bit was cleared (doc/model.md). With the threshold law in the model, 10 edges (2.25 us) pass and done rises after 50 edges.
 - **Hard dead zone in the model's level stages.** A line through the 20 to 80% points of each sensor output put MN_SK's onset at 29 mV at fb, where the block deck carries 16 uA at 22 mV, and MN_PD's at 6 mV, where the block carries under 0.4 uA up to 28 mV. Fix: a soft dead zone with a fitted knee (doc/model.md). It left the model's undershoot within 0.2 mV and the code steps' settling nearly as before.
