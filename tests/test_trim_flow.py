@@ -93,3 +93,33 @@ def test_route_without_count_fails(tmp_path):
     path.write_text('{"detailedroute__route__drc_errors": 0')
     with pytest.raises(figures.FlowError):
         figures.drc_violations(path)
+
+
+# UNLOADED OUTPUTS
+
+ROUTED = CASES / "trim_flow_routed.v"
+
+
+def test_unloaded_output_is_found_in_the_netlist():
+    # _051_ reaches no other pin; done and code[0] are ports, _050_ has a load
+    assert figures.unloaded_outputs(ROUTED) == {"_105_/SUM"}
+
+
+def test_unloaded_output_passes_only_with_the_netlist(tmp_path):
+    path = variant(tmp_path, "Found 1 unannotated drivers.\n clkload0/X", "Found 2 unannotated drivers.\n clkload0/X\n _105_/SUM")
+    assert figures.corner_slack(path, figures.unloaded_outputs(ROUTED)) == pytest.approx(-0.0421)
+    with pytest.raises(figures.FlowError):
+        figures.corner_slack(path)
+    loaded = path.with_name("loaded.log")
+    loaded.write_text(path.read_text().replace("_105_/SUM", "_105_/COUT"))
+    with pytest.raises(figures.FlowError):
+        figures.corner_slack(loaded, figures.unloaded_outputs(ROUTED))
+
+
+def test_missing_or_empty_netlist_fails(tmp_path):
+    with pytest.raises(figures.FlowError):
+        figures.unloaded_outputs(tmp_path / "6_final.v")
+    empty = tmp_path / "empty.v"
+    empty.write_text("module trim_sar (clk);\n input clk;\nendmodule\n")
+    with pytest.raises(figures.FlowError):
+        figures.unloaded_outputs(empty)

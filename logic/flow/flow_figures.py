@@ -16,6 +16,7 @@ DRC_KEY = "detailedroute__route__drc_errors"
 
 # Clock tree dummy loads drive nothing, so their outputs carry no parasitics.
 DUMMY_LOAD_PATTERN = re.compile(r"^\s*clkload\d+/\w+\s*$")
+DRIVER_PATTERN = re.compile(r"^\s*(\S+)/(\w+)\s*$")
 
 
 class FlowError(RuntimeError):
@@ -52,7 +53,25 @@ def worst_slack(text, path):
     return min(slacks["max"], slacks["min"])
 
 
-def check_session(text, path):
+def unloaded_outputs(netlist_path):
+    """Output pins of the routed netlist whose net reaches no other pin, as inst/pin."""
+    text = read_text(netlist_path)
+    instances = re.findall(r"^\s*sky130_fd_sc_\w+\s+(\\\S+|\w+)\s*\((.*?)\);", text, re.MULTILINE | re.DOTALL)
+    if not instances:
+        raise FlowError(f"{netlist_path}: no cell instances")
+    uses = {}
+    pins = []
+    for name, body in instances:
+        for pin, net in re.findall(r"\.(\w+)\(\s*([^()\s]+(?:\s*\[\d+\])?)\s*\)", body):
+            net = net.replace(" ", "")
+            uses[net] = uses.get(net, 0) + 1
+            pins.append((name.lstrip("\\"), pin, net))
+    ports = set(re.findall(r"^\s*(?:input|output)\s+(?:\[[^]]*\]\s*)?(\w+)", text, re.MULTILINE))
+    return {f"{name}/{pin}" for name, pin, net in pins
+            if uses[net] == 1 and net.lstrip("\\").split("[")[0] not in ports}
+
+
+def check_session(text, path, unloaded=frozenset()):
     warnings = SETUP_WARNING_PATTERN.findall(text)
     if warnings:
         raise FlowError(f"{path}: {warnings[0]}")
@@ -63,13 +82,14 @@ def check_session(text, path):
         raise FlowError(f"{path}: no parasitic annotation report")
     count = int(match.group(1))
     listed = text[match.end():].lstrip("\n").splitlines()[:count]
-    if len(listed) != count or not all(DUMMY_LOAD_PATTERN.match(line) for line in listed):
-        raise FlowError(f"{path}: unannotated drivers other than clock tree dummy loads")
+    if len(listed) != count or not all(DUMMY_LOAD_PATTERN.match(line) or line.strip() in unloaded
+                                       for line in listed):
+        raise FlowError(f"{path}: unannotated drivers other than clock tree dummy loads and unloaded outputs")
 
 
-def corner_slack(path):
+def corner_slack(path, unloaded=frozenset()):
     text = read_text(path)
-    check_session(text, path)
+    check_session(text, path, unloaded)
     return worst_slack(text, path)
 
 
@@ -94,10 +114,12 @@ def main(argv=None):
     parser.add_argument("--slow", required=True, help="timing log of the slow corner")
     parser.add_argument("--fast", required=True, help="timing log of the fast corner")
     parser.add_argument("--route", required=True, help="metrics of detailed routing (JSON)")
+    parser.add_argument("--netlist", help="routed Verilog, whose unloaded cell outputs carry no parasitics")
     args = parser.parse_args(argv)
     try:
-        slow = corner_slack(args.slow)
-        fast = corner_slack(args.fast)
+        unloaded = unloaded_outputs(args.netlist) if args.netlist else frozenset()
+        slow = corner_slack(args.slow, unloaded)
+        fast = corner_slack(args.fast, unloaded)
         violations = drc_violations(args.route) + antenna_violations(args.slow)
     except FlowError as error:
         print(f"flow_figures: {error}", file=sys.stderr)

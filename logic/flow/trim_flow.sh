@@ -42,4 +42,4 @@ done
 
 # FIGURES
 python3 "$flow_dir/flow_figures.py" --slow routed_slow.log --fast routed_fast.log \
-    --route "$logs/5_2_route.json"
+    --route "$logs/5_2_route.json" --netlist "$results/6_final.v"

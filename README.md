@@ -90,7 +90,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the tree, and
 |---|---|---|
 | tap_bits_reversed.patch | the divider's tap select wired MSB to LSB in ldo_top | spec row vout_typical |
 | tail_drain_unstrapped.patch | one tail unit of the amplifier drawn without its drain vias | lvs of ldo_error_amp |
-| bias_diode_doubled.patch | ldo_bias's reference diode drawn two units wide, so every bias copy carries about half its current | spec row model_agreement, through the model bench (at tt the model moves to 288 mV and the transistors to 415 mV) |
+| bias_diode_doubled.patch | ldo_bias's reference diode drawn two units wide, so every bias copy carries about half its current | spec row wake_time (2.72 us from 0 V at ss_cold and 1 mA, against 2 us) |
 | trim_cmp_inverted.patch | trim_sar clears the bit under test when CMP is low instead of high | spec row trim_bench, through the Verilator bench |
 
 ## Macro ports
@@ -143,7 +143,7 @@ The circuit departs from the architecture where simulation showed the plan wrong
 - The discharge slope copy drives a small node, pd_in, instead of MN_PD's gate. A native diode on a 5 V diode takes its current past the cancel, and a native follower and master eight times wider repeat that stack onto drv_pd, so MN_PD (28 units) is a current mirror of the copy with a low-impedance gate drive both ways. A 2 uA sink holds drv_pd a follower's drop below pd_in at rest.
 - The level stages drive MP_SRC, MN_SK and the amplifier's tail. A copy of the discharge sensor's adaptive tail pulls the gate through its own mirror, MN_LV on drv_lv, so the gate comes down after a wake at 0.1 mA as well as at 1 mA.
 - The amplifier's input pair is native (nfet_05v0_nvt), W/L = 16/4, with a 6 uA tail, and its load mirror is 8/4 for a smaller offset.
-- ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, MN_PD of 28 units and MN_LV of 14 units, and R_z of 600 ohm (res_high_po) between the gate and C_c. MN_PD and MN_LV share a 48 ohm poly source resistor and MP_SRC has 100 ohm, whose nets pd_src and src_src the benches read. Port `drv_lv` follows `drv_pd`.
+- ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, MN_PD of 28 units and MN_LV of 14 units, and R_z of 600 ohm (res_high_po) between the gate and C_c. MN_PD has a 48 ohm poly source resistor, MN_LV its own 1 kohm, which bounds the level drive when a wake from 0 V drives it full, and MP_SRC has 100 ohm, whose nets pd_src, lv_src and src_src the benches read. Port `drv_lv` follows `drv_pd`.
 - MP_CH's clamp is a native source follower from a replica of one pass finger at about 1 uA.
 - ldo_bias couples the enable lines onto nbias and pbias at wake.
 - The divider is 1.05 Mohm (1.7 uA at tt) with 0.35 um wide long segments, because at 1.41 um their 0.7 pF of poly capacitance made a code step overshoot. The taps stay 1.41 um wide. Its speed-up pair is 0.60 and 0.10 pF, so that a code step settles to 0.1 mV within 2.1 us at every corner on the schematic.

@@ -75,6 +75,7 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 - **Extra plate capacitance in extraction.** Magic extracts 70 fF between the plates of one 28.2 x 28.2 um unit beside the MIM device itself, so the extracted C_c is 370 fF (4.6%) above the drawn 8.06 pF. It is left as extracted, because the schematic must stay the drawn array.
 
 ## Trim logic and model
+- **Unloaded cell output refused by the flow's figures.** With 10 edges a bit the synthesised phase counter kept a half adder whose SUM reaches no pin, and OpenSTA listed that output among the unannotated drivers, so the flow's figures refused the routed report (trim_flow). Fix: flow_figures.py reads the routed netlist and accepts, besides the clock tree's dummy loads, only cell outputs whose net reaches no other pin and no port.
 - **Trim logic image not found from a clone with capitals in its path.** ngspice lower-cases the string in a .model's sim_args, so from a clean clone in a mktemp folder (/work/ci.WCHa/...) Icarus could not open trim_sar_cosim.vvp, and every trim run ended with "mismatched XSPICE/co-simulator input counts", which the trim bench refused. Fix: the trim bench copies the image into each run folder and names it there by a lower-case relative name.
 
 - **Trim wait too short for the nearest code.** trim_sar took each decision 750 ns after the code moved, as planned. A code step from 16 to 24 at 1 mA is still 4.6 mV (0.8 LSB) short on the transistors after 750 ns (model bench, tt), and the Verilator bench against the model ended 35 of its trims one code off the nearest (trim_rtl). Fix: each bit was held for 16 CLK edges (3.75 us). With 8 edges the bench still ended 8 trims low, because the model's soft slope threshold held its fall back after a bit was cleared (doc/model.md). With the threshold law in the model, 10 edges (2.25 us) pass and done rises after 50 edges.
