@@ -37,11 +37,11 @@ LOAD_EDGE = 10e-9
 
 # The judged loads follow each other after power-up, then the fuse input is
 # switched to the untrimmed code. The regulator settles with a tail of about
-# 1 us after a step, so each load is held for 6 us and its output averaged
-# over the last 200 ns.
+# 1 us after a step, so each load is held for 4 us and its output averaged
+# over the last 200 ns, within 0.02% of the operating point (dc_gap_pct).
 JUDGE_LOADS = (("light", 0.1e-3), ("mid", 1.0e-3), ("heavy", 10.0e-3))
 UNTRIMMED_LOAD = 1.0e-3
-HOLD_TIME = 6e-6
+HOLD_TIME = 4e-6
 WINDOW = 200e-9
 
 # A pseudo-transient operating point can leave the level shifters undecided,
