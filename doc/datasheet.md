@@ -101,39 +101,40 @@ Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` on c
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| Output at the load, mid trim code, 0.1 to 10 mA DC, typical | at least 1.773, at most 1.827 | 1.803 V | tt | extracted core | met |
-| Output at the load, mid trim code, 0.1 to 10 mA DC, every corner | at least 1.764, at most 1.836 | 1.793 V | ss_hot | extracted core | met |
-| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.8757 % | ss_hot vref_shift=0.03 sample 1 | extracted core | met |
-| Output error from 1.80 V before trim (printed) | no limit | -3.266 to 3.376 % | all runs | extracted core | printed (stretch) |
-| Undershoot for a 0.1 to 10 mA step | at most 250 | 313 mV | ss_hot | extracted core | missed, pending |
-| Overshoot for a 10 to 0.1 mA step | at most 250 | 220.6 mV | ff_hot | extracted core | met |
-| Recovery to within 2% of final value after the load-on step | at most 500 | 52.76 ns | ff_hot | extracted core | met |
-| Recovery to within 2% of final value after the load-off step | at most 1000 | 698.2 ns | ss_hot | extracted core | met |
-| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 61.22 deg | ss_cold iload=100u | extracted core | met |
-| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.759 us | ss_cold | extracted core | met |
-| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.03 uA | tt sample 1 | extracted core | met |
-| Input current with enable low at 85 C (reported) | no limit | 231 to 867.9 nA | all runs | extracted core | printed (stretch) |
-| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 1.291 dB | tt | extracted core | missed (stretch) |
+| Output at the load, mid trim code, 0.1 to 10 mA DC, typical | at least 1.773, at most 1.827 | 1.793 V | tt | extracted core | met |
+| Output at the load, mid trim code, 0.1 to 10 mA DC, every corner | at least 1.764, at most 1.836 | 1.79 V | ss_hot | extracted core | met |
+| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.8002 % | ss_hot vref_shift=-0.03 sample 4 | extracted core | met |
+| Output error from 1.80 V before trim (printed) | no limit | -3.31 to 3.075 % | all runs | extracted core | printed (stretch) |
+| Undershoot for a 0.1 to 10 mA step | at most 250 | 239.6 mV | ff_hot | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step | at most 250 | 213.2 mV | ff_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-on step | at most 500 | 211.1 ns | tt | extracted core | met |
+| Recovery to within 2% of final value after the load-off step | at most 1000 | 690.7 ns | ss_hot | extracted core | met |
+| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 58.58 deg | tt iload=100u | extracted core | met |
+| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.539 us | ss_cold | extracted core | met |
+| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.58 uA | tt sample 2 | extracted core | met |
+| Input current with enable low at 85 C (reported) | no limit | 373.7 to 1664 nA | all runs | extracted core | printed (stretch) |
+| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 0.9546 dB | tt | extracted core | missed (stretch) |
 | Trim comparator offset, one sigma over mismatch | at most 2 | 1.717 mV | ss_hot, sigma of 30 samples | schematic | met |
-| Model undershoot against the transistors, absolute difference, typical | at most 25 | 10.35 mV | tt | model | met |
-| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 312.6 mV | ss_hot | model | missed, pending |
+| Model undershoot against the transistors, absolute difference, typical | at most 25 | 18.47 mV | tt | model | met |
+| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 227.6 mV | ff_hot | model | met |
 | Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 | none | RTL | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 5 | none | RTL | missed, pending |
-| Worst setup and hold slack of the routed trim logic, slow corner, 5% derate | at least 0 | 0.2166 ns | the flow's slow and fast libraries | routed logic | met |
-| Worst setup and hold slack of the routed trim logic, fast corner, 5% derate | at least 0 | 0.167 ns | the flow's slow and fast libraries | routed logic | met |
+| Worst setup and hold slack of the routed trim logic, slow corner, 5% derate | at least 0 | 0.265 ns | the flow's slow and fast libraries | routed logic | met |
+| Worst setup and hold slack of the routed trim logic, fast corner, 5% derate | at least 0 | 0.1814 ns | the flow's slow and fast libraries | routed logic | met |
 | Routing and antenna violations of the routed trim logic | at most 0 | 0 | the flow's slow and fast libraries | routed logic | met |
-| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.939 V | ff_hot | extracted core | met |
-| Lowest VOUT through power-up and both wakes | at least -0.01 | 4.155e-11 V | ss_cold | extracted core | met |
-| Lowest VOUT through the power-down sequence | at least -0.01 | 4.155e-11 V | ss_cold | extracted core | met |
-| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0003802 V | ss_hot | extracted core | met |
-| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.028 V | ff_hot | extracted core | missed (stretch) |
-| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 1.156 mV | ss_hot sample 6 | extracted core | met |
-| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.7659 uA | ff_hot sample 13 | extracted core | met |
-| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 0.8591 uA | ff_hot sample 28 | extracted core | met |
-| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 68.53 uA | ff_hot sample 7 | extracted core | missed, pending |
-| Loop phase margin at 0.1 mA over mismatch | at least 45 | 59.76 deg | ss_cold iload=100u sample 27 | extracted core | met |
-| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 320.6 mV | ss_hot sample 8 | extracted core | missed, pending |
-| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 218.9 mV | ss_hot sample 6 | extracted core | met |
+| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.897 V | ff_hot | extracted core | met |
+| Wake-up from enable to within 2% of final value at 0.1 mA, from 0 V and from a charged output | at most 2 | 1.673 us | ss_cold iload=100u | extracted core | met |
+| Lowest VOUT through power-up and both wakes | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
+| Lowest VOUT through the power-down sequence | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
+| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001472 V | ff_hot | extracted core | met |
+| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.014 V | ff_hot | extracted core | missed (stretch) |
+| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.013 mV | ss_hot sample 10 | extracted core | met |
+| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.2212 uA | ff_hot sample 18 | extracted core | met |
+| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 1.135 uA | ff_hot sample 20 | extracted core | met |
+| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 60.29 uA | ss_cold sample 24 | extracted core | met |
+| Loop phase margin at 0.1 mA over mismatch | at least 45 | 58.04 deg | ff_hot iload=100u sample 17 | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 239.6 mV | ss_hot sample 6 | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.3 mV | ss_hot sample 9 | extracted core | met |
 <!-- end of results table -->
 
 ## Curves

@@ -1,23 +1,27 @@
 # Run times
 
-We time the whole CI on a clean clone with the shared folder beside it, as CI runs it, on this machine's 8 cores.
+We time the whole CI on a clean clone with the shared folder beside it, as CI runs it, on this machine's 8 cores, with nothing else running.
 
 | Run | Time |
 |---|---|
-| `.ci/run` on a clean clone of commit b9f72e8, 8 cores, with the four drawn cells | 1600 s (26 min 40 s) |
-| of which `signoff run signoff/ldo.toml -j 8`, spec check | 1095 s |
-| of which the same run's faults check (three planted faults) | 310 s |
-| `signoff run signoff/ldo_charge_sensor.toml`, spec check | 32 s |
-| `signoff run signoff/ldo_discharge_sensor.toml`, spec check | 33 s |
-| `signoff run signoff/ldo_error_amp.toml`, spec check | 8 s |
-| `signoff run signoff/ldo_pass_comp.toml`, spec check | 45 s |
-| `signoff run signoff/ldo.toml -j 8` in the work tree on commit 3d2bb8c, with other runs beside it | 1635 s |
-| `make plots`, outside CI, `JOBS=6` | about 10 min |
-| `make model-load-range model-trim-codes`, outside CI, two corners at a time | about 10 min |
-| `make crossings`, outside CI | about 5 min |
+| `.ci/run` on a clean clone of commit e7d4f77, 8 cores | 1537 s (25 min 37 s) |
+| of which set-up, the trim logic, the unit tests and the layout | about 90 s |
+| of which `signoff run signoff/ldo.toml -j 8`, spec check | 1164 s |
+| of which the same run's faults check (three planted faults) | 127 s |
+| `signoff run signoff/ldo_charge_sensor.toml` | 46 s |
+| `signoff run signoff/ldo_discharge_sensor.toml` | 52 s |
+| `signoff run signoff/ldo_error_amp.toml` | 27 s |
+| `signoff run signoff/ldo_pass_comp.toml` | 74 s |
+| `make plots`, outside CI, `JOBS=6` | about 10 min (commit 3d2bb8c) |
+| `make model-load-range model-trim-codes`, outside CI, two corners at a time | about 10 min (commit 3d2bb8c) |
+| `make crossings`, outside CI | about 5 min (commit 3d2bb8c) |
 
-The aim of 30 minutes on 8 cores holds, with little to spare. The main configuration's spec check grew from 937 to 1095 s with the model bench and the longer trim. trim_sar now holds each bit for 16 clocks, so the trim deck simulates 22 us instead of 7 us and takes 135 to 171 s a run against 37 s before. The model bench takes about 4.5 minutes at tt (its two sensor decks and three transistor runs) and 2 to 4 minutes at the other corners, trim_rtl about 2.5 minutes and trim_flow about 75 s. The faults check runs the model bench once more at tt for the planted bias fault. On a 2-core machine the whole CI would take about 90 minutes, within the 120 minutes that CI allows.
+The main configuration's spec check spends most of its time in the trim bench. Its 40 runs (four corners, two reference offsets, five samples) took 5554 core-seconds in the clean-clone run of commit b255e10, against 8147 in the run of commit 4b0ff85, and the run before them finished the trim bench after 751 s. The rest of the spec check took, in core-seconds of that run: step 1100, model 795 (one run of about 300 s at tt), loop_ac 726, rest 633, load_step 259, comp_offset 255, trim_rtl 140, wake 119, dc 102, powerdown 89 and trim_flow 80. signoff starts the rows in the order of the specification, so the model bench's long run at tt starts after the trim bench's runs whatever the order of the benches in signoff/ldo.toml.
+
+Three changes brought the whole CI from 4042 s (the landing run of commit bf96281) to 1537 s. The bias fault is aimed at wake_time, which it misses at ss_cold in one short run (2.72 us with the fault against 2 us), instead of model_agreement, whose model bench takes about five minutes at tt, so the faults check fell from 709 s to 127 s. trim_sar holds each bit for 10 clocks instead of 16, so the trim deck simulates 14.6 us instead of 22.1 us. The trim bench holds each judged load for 4 us instead of 6 us, which reads within 0.016% of the operating point.
+
+Not kept: `set xtrtol=7` in the trim bench's start-up file. ngspice lowers trtol to 1 in a deck with XSPICE devices, and keeping 7 halved the trim deck's time points (1467 against 2676 over the first 6 us), but two trims at tt moved by one and three codes (one to -1.56%), so the latch is not resolved with the looser truncation.
+
+A 2-core machine would take about 80 minutes for the whole CI.
 
 Each configuration's log in build/signoff/NAME/ holds the time of every run.
-
-A clean-clone `.ci/run` of commit 2bb7e6c (the gate driver, R_z and the 1.05 Mohm divider) was started on 8 cores with other work beside it. After 34 minutes its main configuration was still in the trim bench, so it did not finish within the session and its time is not recorded here; the trim bench's runs on this circuit are the first place to look for CI time.
