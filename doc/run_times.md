@@ -16,7 +16,7 @@ We time the whole CI on a clean clone with the shared folder beside it, as CI ru
 | `make model-load-range model-trim-codes`, outside CI, two corners at a time | about 10 min (commit 3d2bb8c) |
 | `make crossings`, outside CI | about 5 min (commit 3d2bb8c) |
 
-The main configuration's spec check spends most of its time in the trim bench. Its 40 runs (four corners, two reference offsets, five samples) took 5554 core-seconds in the clean-clone run of commit b255e10, against 8147 in the run of commit 4b0ff85, and the run before them finished the trim bench after 751 s. The rest of the spec check took, in core-seconds of that run: step 1100, model 795 (one run of about 300 s at tt), loop_ac 726, rest 633, load_step 259, comp_offset 255, trim_rtl 140, wake 119, dc 102, powerdown 89 and trim_flow 80. signoff starts the rows in the order of the specification, so the model bench's long run at tt starts after the trim bench's runs whatever the order of the benches in signoff/ldo.toml.
+The main configuration's spec check spends most of its time in the trim bench. Its 40 runs (four corners, two reference offsets, five samples) took 4505 core-seconds in that run and were done after 589 s, against 8147 core-seconds and 1200 s with 16 clocks a bit and 6 us holds (clean-clone run of commit 4b0ff85, beside other work). The other benches took, in core-seconds: step 1225, model 871 (its run at tt about 410 s), loop_ac 752, rest 575, load_step 321, comp_offset 306, wake 148, trim_rtl 135, powerdown 95, trim_flow 77, dc 67 and quiescent 33. signoff starts the rows in the order of the specification, so the model bench's long run at tt starts after the trim bench's runs whatever the order of the benches in signoff/ldo.toml, and the step bench's mismatch samples come last.
 
 Three changes brought the whole CI from 4042 s (the landing run of commit bf96281) to 1537 s. The bias fault is aimed at wake_time, which it misses at ss_cold in one short run (2.72 us with the fault against 2 us), instead of model_agreement, whose model bench takes about five minutes at tt, so the faults check fell from 709 s to 127 s. trim_sar holds each bit for 10 clocks instead of 16, so the trim deck simulates 14.6 us instead of 22.1 us. The trim bench holds each judged load for 4 us instead of 6 us, which reads within 0.016% of the operating point.
 
