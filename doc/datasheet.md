@@ -42,11 +42,11 @@ The figures in this section are from the extracted core, in the whole run named 
 
 ### Regulation
 
-With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the res_high_po divider at the selected tap, at VREF. The untrimmed output at code 16 lies within 1.793 to 1.807 V over corners with a nominal reference. The loop has at least 61 degrees of margin at every corner and load. Both sensors stay off at rest, and the whole macro draws 57 uA at 0.1 mA load (tt, worst of five mismatch samples).
+With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the res_high_po divider at the selected tap, at VREF. The untrimmed output at code 16 lies within 1.790 to 1.801 V over corners with a nominal reference. The loop has at least 58 degrees of margin at every corner and load, and over 30 samples at 0.1 mA. Both sensors stay off at rest, and the whole macro draws 55.1 to 57.6 uA at 0.1 mA load (tt, five mismatch samples) and at most 60.3 uA over 30 samples at ss_cold, ss_hot and ff_hot.
 
 ### Load steps
 
-On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The output recovers within 2% in 53 ns after the load-on step and 698 ns after the load-off step at the worst corner. The undershoot misses its limit at three of the four corners (see Results and Limitations).
+On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The undershoot reads 173 to 240 mV over the four corners (240 mV over 10 samples at ss_hot) and the overshoot 158 to 213 mV. The output recovers within 2% in 211 ns after the load-on step and 691 ns after the load-off step at the worst corner.
 
 ### Quiescent current
 
@@ -67,11 +67,11 @@ The discharge sensor's share holds the slope copy (9 to 11 uA) and its cancel of
 
 ### Wake
 
-When EN rises the bias starts, the pass gate's pull-up releases and the gate comes down on its Miller plateau, so VOUT ramps at the level path's current over C_c. The output settles within 2% in at most 1.76 us with a 1 mA load, from 0 V and from a charged output, and peaks at no more than 1.939 V. The discharge sensor's slope stage is parked at VIN in power-down and arms about 1.5 us after EN, so the wake's own slope does not fire it.
+When EN rises the bias starts, the pass gate's pull-up releases and the gate comes down on its Miller plateau, so VOUT ramps at the level path's current over C_c. The output settles within 2% in at most 1.54 us with a 1 mA load and 1.67 us with 0.1 mA, from 0 V and from a charged output, and peaks at no more than 1.897 V. MN_LV, which carries the level stage's pull-down onto the gate, has its own 1 kohm source resistor, so a wake from 0 V cannot take the gate far below its final value (on MN_PD's 48 ohm the peak was 2.057 V at ff_hot). The discharge sensor's slope stage is parked at VIN in power-down and arms about 1.5 us after EN, so the wake's own slope does not fire it.
 
 ### Power-down
 
-With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 0.2 ms. The input current at 85 C is 231 to 868 nA over the corners, with EN low and with VDDL lost, highest at ff_hot.
+With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 0.2 ms. The input current at 85 C is 374 to 1664 nA over the corners, with EN low and with VDDL lost.
 
 ### Trim
 
@@ -91,12 +91,11 @@ The tester applies 3.3 V, 27 C, a 1 mA load and VTARGET = 1.80 V, and clocks CLK
 
 - With VDDL absent every level shifter rests low, so the macro stays off whatever EN does. The pass gate drive stays below 0.4 mV after VDDL is lost with EN asserted.
 - IBIAS must be present before EN rises. Without it the amplifier and the sensors have no bias and the output is not regulated.
-- After a wake at 0.1 mA the output sits 20 to 45 mV low for 4 to 6 us while the discharge slope stage arms. At 1 mA the wake row is met.
-- At ff_hot the output peaks at up to 2.03 V after the 10 to 0.1 mA step, above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing.
+- At ff_hot the output peaks at up to 2.014 V after the 10 to 0.1 mA step, above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ldo.toml -j 8` on commit 3d2bb8c (verdict SIGNOFF OPEN). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator's own bench, "model" the real-number model fitted at that corner, "RTL" the trim logic's testbenches, and "routed logic" trim_sar after the OpenROAD flow. Where a row holds over mismatch, the corner names the worst sample. Rows marked pending miss their limit and are listed, with their cause, under Limitations.
+Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit e7d4f77 (verdict SIGNOFF OPEN). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator's own bench, "model" the real-number model fitted at that corner, "RTL" the trim logic's testbenches, and "routed logic" trim_sar after the OpenROAD flow. Where a row holds over mismatch, the corner names the worst sample. Rows marked pending miss their limit and are listed, with their cause, under Limitations.
 
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
@@ -167,12 +166,12 @@ The error amplifier, both sensors and ldo_pass_comp (the compensation capacitor 
 
 | Cell | Area | DRC (KLayout and Magic) | LVS (netgen) |
 |---|---|---|---|
-| ldo_error_amp | 1954 um2 | clean | match, 7 devices |
-| ldo_discharge_sensor | 15410 um2 | clean | match, 43 devices |
-| ldo_charge_sensor | 14505 um2 | clean | match, 32 devices |
-| ldo_pass_comp | 13978 um2 | clean | match, 19 devices |
+| ldo_error_amp | 1855 um2 | clean | match |
+| ldo_discharge_sensor | 18520 um2 | clean | match |
+| ldo_charge_sensor | 12012 um2 | clean | match |
+| ldo_pass_comp | 16838 um2 | clean | match |
 
-DRC and LVS are from the whole run of each cell's own configuration (`signoff run signoff/CELL.toml`) on commit 3d2bb8c, the sources of the results above. The views are rendered from the layout script's GDS by `make layout-png`.
+DRC and LVS are from the whole run of each cell's own configuration (`signoff run signoff/CELL.toml`) in the same CI run of commit e7d4f77. The views are rendered from the layout script's GDS by `make layout-png`.
 
 ![ldo_error_amp](layout_ldo_error_amp.png) ![ldo_pass_comp](layout_ldo_pass_comp.png)
 
@@ -182,10 +181,11 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 
 ## Limitations
 
-- The undershoot on a 0.1 to 10 mA step misses its 250 mV limit at ff_hot on the extracted core (251 mV), because MN_PD reaches 0.1 mA 3.4 to 4.0 ns after the output has fallen by 20 mV and the drawn driver input node carries 32 fF.
-- Supply rejection at 1 MHz and 10 mA is 1.3 dB, because the loop gain is near unity there.
-- The output peaks at up to 2.03 V after the load-off step at ff_hot.
-- The real-number model misses the undershoot limit where the transistors do. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).
+- MN_PD reaches 0.1 mA 3.9 to 4.9 ns after the output has fallen by 20 mV (step bench, tt and ss_hot samples), against 1.5 ns aimed at, and the drawn driver input node carries 32 fF. The undershoot meets its limit with 10 mV to spare at ff_hot, and the step bench, which no row judges at ff_hot, reads 251 mV there.
+- MN_PD carries up to 0.22 uA at rest over 30 samples at ff_hot, against the 0.1 uA that the design review sets, because the native follower leaks into drv_pd at ff_hot.
+- Supply rejection at 1 MHz and 10 mA is 1.0 dB, because the loop gain is near unity there.
+- The output peaks at up to 2.014 V after the load-off step at ff_hot.
+- The real-number model reads 18.5 mV below the transistors' undershoot at tt and 23.3 mV below at ff_hot, because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).
 - trim_sar's wait of 2.25 us a bit is set by its bench against the model, which fails 3 near-tie trims with 1.75 us. The transistors end a code step within 0.4 mV after 1.75 us and within 0.1 mV after 2.25 us.
 - trim_sar passes stored_code straight to CODE from reset, so an unknown stored code is an unknown CODE. The reset test counts these five bits and the row stays unmet.
 - trim_sar's reset is not synchronised to CLK, and done stays high until the next reset. The flow was timed with one nominal RC extraction for both corners, and its GDS was not checked by LVS or KLayout DRC.
