@@ -138,7 +138,7 @@ Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` insi
 
 ## Curves
 
-The curves are drawn by `make plots` (doc/plots.py), which runs the project's own decks through `signoff sim signoff/ldo.toml` with the four drawn cells extracted, reruns each deck that signoff wrote with a `wrdata` of the plotted nodes, and draws them. The run named below each plot is that command on commit 3d2bb8c, into build/plots/.
+The curves are drawn by `make plots` (doc/plots.py), which runs the project's own decks through `signoff sim signoff/ldo.toml` with the four drawn cells extracted, reruns each deck that signoff wrote with a `wrdata` of the plotted nodes, and draws them. The run named below each plot is that command on commit 3d2bb8c, into build/plots/. These curves predate R_z, the gate driver and MN_LV's source resistor and have not been drawn again, so their figures differ from the results above.
 
 ![Load steps](plot_load_step.png)
 
@@ -185,7 +185,7 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 - MN_PD carries up to 0.22 uA at rest over 30 samples at ff_hot, against the 0.1 uA that the design review sets, because the native follower leaks into drv_pd at ff_hot.
 - Supply rejection at 1 MHz and 10 mA is 1.0 dB, because the loop gain is near unity there.
 - The output peaks at up to 2.014 V after the load-off step at ff_hot.
-- The real-number model reads 18.5 mV below the transistors' undershoot at tt and 23.3 mV below at ff_hot, because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks. With every bias at half its current, the model refitted at tt moves 24 mV where the transistors move 140 mV (doc/model.md).
+- The real-number model reads 18.5 mV below the transistors' undershoot at tt and 23.3 mV below at ff_hot, because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks (doc/model.md).
 - trim_sar's wait of 2.25 us a bit is set by its bench against the model, which fails 3 near-tie trims with 1.75 us. The transistors end a code step within 0.4 mV after 1.75 us and within 0.1 mV after 2.25 us.
 - trim_sar passes stored_code straight to CODE from reset, so an unknown stored code is an unknown CODE. The reset test counts these five bits and the row stays unmet.
 - trim_sar's reset is not synchronised to CLK, and done stays high until the next reset. The flow was timed with one nominal RC extraction for both corners, and its GDS was not checked by LVS or KLayout DRC.
