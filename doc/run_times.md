@@ -6,6 +6,7 @@ We time the whole CI on a clean clone with the shared folder beside it, as CI ru
 |---|---|
 | `.ci/run` on a clean clone of commit e7d4f77, 8 cores | 1537 s (25 min 37 s) |
 | of which set-up, the trim logic, the unit tests and the layout | about 90 s |
+| `.ci/run` on a clean clone of commit 5513157 (documents and pending reasons changed since e7d4f77), 8 cores | 1663 s (27 min 43 s), spec check 1274 s, faults 132 s |
 | of which `signoff run signoff/ldo.toml -j 8`, spec check | 1164 s |
 | of which the same run's faults check (three planted faults) | 127 s |
 | `signoff run signoff/ldo_charge_sensor.toml` | 46 s |
