@@ -368,8 +368,7 @@ def fit_gate_node(low, high, coupling):
 
 def code_step_law(elapsed, share, fast, fast_tau, slow_tau):
     """Share of a code step seen at fb with VOUT held: a share at once, a fast share and the rest slowly."""
-    elapsed = np.asarray(elapsed, dtype=float)
-    return 1.0 - fast * np.exp(-elapsed / fast_tau) - (1.0 - share - fast) * np.exp(-elapsed / slow_tau)
+    return feedback_law(elapsed, share, fast, fast_tau, 1.0, slow_tau)
 
 
 def fit_code_step(time, fb, before, after, end, window=DIVIDER_CODE_WINDOW):

@@ -16,7 +16,6 @@ DRC_KEY = "detailedroute__route__drc_errors"
 
 # Clock tree dummy loads drive nothing, so their outputs carry no parasitics.
 DUMMY_LOAD_PATTERN = re.compile(r"^\s*clkload\d+/\w+\s*$")
-DRIVER_PATTERN = re.compile(r"^\s*(\S+)/(\w+)\s*$")
 
 
 class FlowError(RuntimeError):
