@@ -14,6 +14,26 @@ VLOAD iload_set 0 pwl(0 100u 20u 100u 20.005u 10m 22u 10m 22.005u 100u
 + 40u 100u 40.005u 1m 42u 1m 42.005u 2.5m 44u 2.5m 44.005u 1m
 + 46u 1m 46.005u 10m 48u 10m 48.005u 8.5m 50u 8.5m 50.005u 10m 52u 10m)
 
+* TIME GRID
+* one at each of the sixteen edges
+.include grid.inc
+XGRID1 grid1 edge_grid start=20u
+XGRID2 grid2 edge_grid start=22u
+XGRID3 grid3 edge_grid start=24u
+XGRID4 grid4 edge_grid start=26u
+XGRID5 grid5 edge_grid start=28u
+XGRID6 grid6 edge_grid start=30u
+XGRID7 grid7 edge_grid start=32u
+XGRID8 grid8 edge_grid start=34u
+XGRID9 grid9 edge_grid start=36u
+XGRID10 grid10 edge_grid start=38u
+XGRID11 grid11 edge_grid start=40u
+XGRID12 grid12 edge_grid start=42u
+XGRID13 grid13 edge_grid start=44u
+XGRID14 grid14 edge_grid start=46u
+XGRID15 grid15 edge_grid start=48u
+XGRID16 grid16 edge_grid start=50u
+
 .control
 save v(vload) v(iload_set) v(xdut.xcore.drv_pd) v(xdut.xcore.drv_sk)
 tran 1n 52u 19u 5n

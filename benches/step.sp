@@ -5,16 +5,13 @@
 .include ../circuits/ldo_top.spice
 
 * LOAD PROGRAMME
-* on at 8 us, off at 10 us; at 0.1 mA the output takes about 5 us after EN to settle
+* on at 8 us, off at 10 us
 VLOAD iload_set 0 pwl(0 100u 8u 100u 8.005u 10m 10u 10m 10.005u 100u)
 
 * TIME GRID
-* breakpoints every 0.125 ns for 60 ns from each edge, so the 5 ns edges and the
-* extremes are resolved while the rest of the run takes long steps
-VGRID1 grid1 0 pulse(0 1 8u 0.1n 0.1n 0.025n 0.25n 240)
-VGRID2 grid2 0 pulse(0 1 10u 0.1n 0.1n 0.025n 0.25n 240)
-RGRID1 grid1 0 1k
-RGRID2 grid2 0 1k
+.include grid.inc
+XGRID1 grid1 edge_grid start=8u
+XGRID2 grid2 edge_grid start=10u
 
 .include source_resistors.inc
 
