@@ -25,6 +25,6 @@ XC_PBIAS pbias vin sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * Coupling from the enable lines moves both bias lines most of the way on EN, because
 * 2 uA alone took 150 ns to charge the sensor tails' gates and VOUT sagged meanwhile.
 XCK_P enb_h pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCK_N en_h nbias sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCK_N en_h nbias sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ sized for C_x in the discharge sensor, 0.5 pF behind 17 kohm
 
 .ends ldo_bias

@@ -12,12 +12,26 @@ XMN_DIODE_BIAS slope_bias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 ad=
 XMP_SLOPE pd_in slope vin vin sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=100.64 ps=120.64  $ 6 x the diode, 9 to 11 uA at rest
 
 * SLOPE STAGE PARK
-* In power-down slope_bias is pulled to VIN, and after EN the diode bias takes about 1.5 us to bring
-* it down, so the slope stage arms only after the wake. Armed at once, it took the gate down
-* from VIN on the re-enable droop and VOUT peaked at 2.06 V at ff_hot.
+* In power-down slope_bias is pulled to VIN, so a re-enable does not find the stage armed
+* while the gate still sits at VIN. Armed at once, it took the gate down on the re-enable
+* droop and VOUT peaked at 2.06 V at ff_hot.
 XMP_ENABLED enabled enb_h vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN_ENABLED enabled enb_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SLOPE STAGE ARMING CLAMP
+* The diode bias alone brings slope_bias down from the park at 0.39 V/us, and a wake from 0 V
+* couples it 0.4 V above VIN through C_f, so the stage armed only 5 us after EN. MP_ARM pulls
+* slope_bias down to one PMOS drop above arm_ref, a replica two diodes below VIN, and lets go
+* about 100 mV above the diode's level, so the stage arms within 1 us of EN. The replica runs
+* at a twelfth of the diode's density, which keeps MP_ARM under 1 nA at rest. MN_ARM_EN opens
+* MP_ARM's drain in power-down, where the unbiased replica sinks low and MP_ARM would pull
+* against the park (44 uA at ss_cold).
+XMP_ARM_REF1 arm_mid arm_mid vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=33.16 ps=66.32
+XMP_ARM_REF2 arm_ref arm_ref arm_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN_ARM_BIAS arm_ref nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ an eighth unit, 0.25 uA
+XMP_ARM arm_sink arm_ref slope_bias vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 to 25 uA from VIN + 0.4 V
+XMN_ARM_EN arm_sink enabled vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tens of mV at 25 uA
 
 * SLOPE STAGE REST CANCEL
 * Sinks 14 uA, 1.3 x the copy's rest current at ff_hot where the copy runs highest (3.3 V
@@ -25,9 +39,17 @@ XMP_PARK slope_bias enabled vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.
 * surplus costs 3.4 mV of output fall before pd_in moves, which is why it is no larger.
 * Three separate units and the long diode bias keep the copy under its cancel over mismatch;
 * with one shared draw and a 1.5/2 bias one sample in 30 lifted pd_in at rest at ff_hot.
-XMN_CANCELA pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
-XMN_CANCELB pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
-XMN_CANCELC pd_in nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+XMN_CANCELA pd_in cancel_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+XMN_CANCELB pd_in cancel_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+XMN_CANCELC pd_in cancel_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=2 ad=1.36 as=1.36 pd=10.18 ps=10.18
+
+* CANCEL COUPLING
+* C_x couples a falling VOUT onto the cancel's gates, so the cancel lets go while the copy
+* climbs and the copy passes it about twice as soon. R_x carries no DC, so the rest balance
+* is that of nbias, and it fades the coupling in 9 ns. 34 kohm fired MN_PD twice on a
+* partial step at ff_hot. nbias moves by up to 55 mV on a full load step.
+XC_X vout cancel_g sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, six times the cancel's gates
+XR_X cancel_g nbias vss sky130_fd_pr__res_high_po_0p69 l=36  $ 17 kohm
 
 * GATE DRIVER
 * The copy lifts pd_in, a small node, instead of MN_PD's gate. Its current past the cancel

@@ -69,6 +69,9 @@ array set size {
     discharge_hold          {nfet_g5v0d10v5  0.42  1    1}
     discharge_follower      {nfet_g5v0d10v5  1     4    1}
     discharge_follower_pd   {nfet_g5v0d10v5  2     1    1}
+    discharge_arm_ref       {pfet_g5v0d10v5  16    1    1}
+    discharge_arm           {pfet_g5v0d10v5  4     1    1}
+    discharge_arm_bias      {nfet_g5v0d10v5  1     8    1}
 }
 
 # Charge sensor
@@ -103,12 +106,14 @@ array set resistor_size {
 array set high_po_size {
     discharge_filter     {0p69  9.4}
     discharge_dead_zone  {0p69  72}
+    discharge_cancel     {0p69  36}
     charge_dead_zone     {0p35  30}
     pass_zero            {5p73  9.3}
 }
 array set mim_size {
     discharge_couple  {30    30}
     discharge_hold    {30    30}
+    discharge_cancel  {16    16}
     charge_couple     {26.5  26.5}
 }
 set cc_unit {28.2 28.2}
@@ -239,8 +244,11 @@ set cell_table(ldo_discharge_sensor) {
     ends hold {top slope_bias bottom vin}
     ends filter {1 slope -1 slope_bias}
     ends zone {1 vref -1 vref_dz}
+    ends cancel_couple {top vout bottom cancel_g}
+    ends cancel_filter {1 cancel_g -1 nbias}
     ring filter vss metal4 bottom
     ring zone vss metal4 top
+    ring cancel_filter vss metal4 top
     # The copy, the driver and the cancel stand together at the foot, so pd_in takes the
     # first riser over three rows, and drv_pd the next. C_F stands beside the copy, and the
     # slope line runs from its edge through R_F's upper end to MP_SLOPE's upper gate line.
@@ -259,17 +267,24 @@ set cell_table(ldo_discharge_sensor) {
         vin     P s1@0   F s1@0
         hold    P g-
     }
-    # drv_lv and drv_pd sinks, enable pull-downs XM6 and XM6B, slope cancel and its diode bias
+    # slope cancel on its coupled gate line, with the enable pull-down XM6 on pd_in
+    row discharge_cancel p vss {D dummy_n2 E discharge_pd_off C discharge_cancel} {D E C C C D} {
+        vss       EC s0@-0.6
+        pd_in     E s1@0.6   C s1@0.6
+        cancel_g  C g+
+        enb_h     E g-
+    }
+    # drv_lv and drv_pd sinks, enable pull-down XM6B, the slope diode bias and the arm bias
     # No track may pass a narrow unit between its centre line and its own tracks, and that
     # sets the offsets. XM30's drain is its left strip, so drv_lv runs under the whole row.
-    row discharge_cancel p vss {D dummy_n2 V discharge_lv_surplus B discharge_diode_bias Q discharge_pd_off K discharge_driver_sink E discharge_pd_off C discharge_cancel} {D V B Q K E C C C D} {
-        vss         V s1@-0.6   BQKEC s0@-0.6
+    row discharge_sinks p vss {D dummy_n2 V discharge_lv_surplus B discharge_diode_bias Q discharge_pd_off K discharge_driver_sink A discharge_arm_bias} {D V B Q K A D} {
+        vss         V s1@-0.6   BQKA s0@-0.6
         drv_lv      V s0@-1.2
-        pd_in       E s1@0.6   C s1@0.6
+        arm_ref     A s1@0.6
         drv_pd      Q s1@1.2   K s1@1.2
         slope_bias  B s1@-1.8
-        nbias       VKCB g+
-        enb_h       QE g-
+        nbias       VKBA g+
+        enb_h       Q g-
     }
     # drv_pd master XM5 around the stack's 5 V diode XMB
     row discharge_master p vss {D dummy_n05 M discharge_pd_master B discharge_stack_diode} {D M B M D} {
@@ -351,6 +366,20 @@ set cell_table(ldo_discharge_sensor) {
         enabled     E s1@0.6   P g-
         slope_bias  P s1@0
         enb_h       E g+
+    }
+    # arming clamp MP_ARM beside its replica, two diodes below VIN
+    row discharge_arm n vin {D dummy_p05 R discharge_arm_ref M discharge_arm_ref A discharge_arm} {D R R M A D} {
+        vin         R s0@-4
+        arm_mid     R s1@0   M s0@0   R g-
+        slope_bias  A s0@-1.2
+        arm_sink    A s1@1.2
+        arm_ref     M tie   MA g+
+    }
+    # MP_ARM's enable switch
+    row discharge_arm_switch p vss {D dummy_n05 S discharge_enable_n} {D S D} {
+        vss       S s0@-0.6
+        arm_sink  S s1@0.6
+        enabled   S g+
     }
     # rest clamp diode XM22
     row discharge_rest p vss {D dummy_n05 R discharge_rest} {D R R R R D} {
@@ -1147,6 +1176,15 @@ mim hold $mim_size(discharge_hold) $hold_x [expr {$couple_y + $couple_l + 4.4}]
 set x_zone [expr {min($couple_x, $hold_x) - $ring_width - 1.0 - [resistor_half $high_po_size(discharge_dead_zone)]}]
 ringed_resistor zone $high_po_size(discharge_dead_zone) $x_zone \
     [expr {$couple_y - 0.5 + [lindex $high_po_size(discharge_dead_zone) 1] / 2.0}]
+
+# C_X and R_X above R_DZ, clear of its link
+lassign $mim_size(discharge_cancel) cancel_w cancel_l
+set cancel_x [expr {-2.0 - $cancel_w - 1.86}]
+set cancel_y [expr {[lindex $ring_box(zone) 3] + $ring_width + 4.0}]
+mim cancel_couple $mim_size(discharge_cancel) $cancel_x $cancel_y
+ringed_resistor cancel_filter $high_po_size(discharge_cancel) \
+    [expr {$cancel_x - $ring_width - 1.0 - [resistor_half $high_po_size(discharge_cancel)]}] \
+    [expr {$cancel_y + [lindex $high_po_size(discharge_cancel) 1] / 2.0}]
 end_cell
 
 # CHARGE SENSOR

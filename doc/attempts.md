@@ -210,3 +210,39 @@ The Verilator bench (logic/tb/trim_sar_model_tb.sv, run by trim_rtl) trims the m
 | 6 | 12 edges (2.75 us), same model | 0 | threshold law |
 
 Attempt 5 stands, and the transistors are then within 0.1 mV of a code step's end at tt, ss_hot and ss_cold (code steps 16 to 24 and back at 1 mA, copies of the model bench's transistor decks read at 2.25 us). Before it, attempt 3 stood. The transistors settle a code step to 0.1 mV in 1.75 us (doc/model.md), so the longer wait is set by the model's slower fall. To bring the model's fall closer, a slow 50 mV fall over 100 ns was added to the slope stages' fit in a scratch copy (`signoff sim signoff/ldo.toml model --corner tt`). The model's 24 to 16 step was still 6.5 mV short 1.75 us after it, against 6.9 mV without the added fall and 0.03 mV on the transistors, so the soft threshold itself leaks and 8 edges was not tried again.
+
+## Load step soon after a wake (limit 250 mV)
+
+The wake_step bench steps the load from 0.1 to 10 mA 2 us after EN, after a 0.1 mA wake from 0 V and from a charged output. As first run it read 417 / 412 mV at tt, 470 / 401 mV at ss_hot, 464 / 342 mV at ff_hot and 363 / 343 mV at ss_cold (from 0 V / from a charged output, `signoff sim signoff/ldo.toml wake_step --corner CORNER`, extracted core). The waveforms of slope_bias, slope, pd_in and the gate at tt showed the cause. The wake from 0 V couples slope_bias above VIN through C_f, and from there only the 1.5 uA diode bias brings it down, at 0.39 V/us, so it reached its operating level of 2.26 V about 4.5 us after EN. Until then pd_in rests 0.15 V below its armed level and MN_PD takes no part in the edge. Each row below is one change on the extracted netlist in copies of those run folders, at the four corners.
+
+| # | Change | Undershoot tt / ss_hot / ff_hot / ss_cold | Notes |
+|---|---|---|---|
+| 1 | MP_ARM (4/1) pulling slope_bias down to one drop above a replica of two 16/1 diodes at 0.5 uA | 217 / 231 / 248 / 185 mV | armed 1 us after EN; MP_ARM leaks 41 nA at rest, which raises MN_PD's rest current by 10% (ff_hot, nominal) and 16% at the worst of 30 samples |
+| 2 | 1 with the replica at 0.25 uA | 219 / 235 / 251 / 186 mV | the 3 mV lost at ff_hot was the leak's extra bias on the copy, not a later arming |
+| 3 | 1 with MP_ARM 2/1, then 8/1 | 218 / 232 / 249 / 185 mV, 217 / 230 / 247 / 184 mV | |
+| 4 | replica at 0.25 uA with its upper diode 32/1, MP_ARM 4/1 | 201 / 217 / 233 / 170 mV with the cancel coupling below | MP_ARM leaks 0.26 nA at rest at ff_hot; taken |
+
+With the step moved 6 us after EN, attempt 1 reads 248 mV at ff_hot and the circuit as first run 251 mV, so once armed the stage reads the same as in the step bench, which at ff_hot missed 250 mV by itself once its droop was resolved. That miss is the next section's.
+
+## Undershoot at ff_hot and at ff, 3.0 V, 85 C (limit 250 mV)
+
+With the droop resolved on a 0.125 ns grid the step bench reads 251.0 mV at ff_hot and 259.5 mV at ff_hot with VIN at 3.0 V (232 / 218 / 185 mV at ss_hot / tt / ss_cold), against 239.6 mV from load_step's 5 ns maximum step. The gate pull-down still waits for the copy to climb past its cancel, 1.3 to 1.45 times its rest current. Each row is one change on the extracted netlist in copies of the run folders of `signoff sim signoff/ldo.toml step --samples 0 --corner CORNER`, with attempt 4 above in place from D2 on, read at ff_hot with VIN at 3.0 V / ff_hot / ss_hot / tt / ss_cold. Firings are counted by load_step's post script in copies of its run folders at the four locked corners.
+
+| # | Change | Undershoot | Notes |
+|---|---|---|---|
+| E1 | cancel 10% smaller | 252.2 / 242.9 / 224.5 / 212.1 / 180.5 mV | not taken: the cancel is sized to keep the copy under it over mismatch at ff_hot |
+| E2 | R_f 7 kohm instead of 5 kohm | 254.6 / 246.4 / 229.0 / 214.5 / 182.5 mV | |
+| E3 | C_x of 0.5 pF from VOUT onto the cancel's gates, which take their DC through R_x of 17 kohm from nbias | 239.4 / 231.2 / 213.6 / 199.9 / 168.3 mV | no DC change, pd_delay 3.5 to 4.2 ns |
+| E4 | E3 with R_x 34 kohm | 238.7 / 230.5 / 213.1 / 199.4 / 167.9 mV | |
+| D1 | C_x 0.25 pF, R_x 17 kohm | 242.7 / 234.5 / 216.0 / 202.4 / 170.3 mV | one firing an edge |
+| D2 | C_x 0.5 pF, R_x 9 kohm | 240.5 / 232.3 / 214.4 / 200.8 / 169.0 mV | one firing an edge; wake at 1 mA from 0 V at ff_hot 1.19 us against 0.49 us, lowest VOUT -3 mV at ss_cold |
+| D3 | C_x 0.25 pF, R_x 9 kohm | 244.4 / 236.1 / 217.4 / 203.8 / 171.5 mV | |
+| D5 | C_x 0.12 pF, R_x 17 kohm | 247.9 / 239.6 / 220.1 / 206.6 / 173.9 mV | wake at ff_hot still 0.90 us |
+| D7 | C_x 0.5 pF, R_x 100 kohm | 238.1 / 230.0 / 212.8 / 199.0 / 167.7 mV | two firings on one to five edges a corner with the kick of K14, recovery after load-on 330 ns at ss_hot |
+| K10, K14, K20 | D2 with ldo_bias's kick onto nbias 10, 14 and 20 um square instead of 5 | | wake at 1 mA, ff_hot / ss_cold: 1.06 / 1.49, 0.36 / 1.30, 0.20 / 0.88 us; K20 throws nbias to 1.5 V at EN, K14 lands it near its final 0.91 V at ff_hot |
+| F2 | C_x 0.5 pF, R_x 34 kohm, K14 | 238.6 / 230.4 / 213.0 / 199.3 / 167.9 mV | two firings on one partial step at ff_hot |
+| F3 | C_x 0.5 pF, R_x 17 kohm, K14 | 239.3 / 231.1 / 213.6 / 199.8 / 168.4 mV | one firing an edge at every corner, recovery 268 / 749 ns at worst; taken |
+
+C_x hangs on nbias behind R_x, so with the old kick nbias needed a few hundred ns more to rise at EN (0.45 V against 0.90 V 300 ns after EN at ff_hot), which delayed the level stage at wake, and the kick is sized for it in F3. On a full step nbias moves by up to 55 mV with 17 kohm and 13 to 33 mV with 100 kohm (ff_hot). With F3 and attempt 4 drawn (ldo_discharge_sensor redrawn, DRC and LVS clean), the extracted core reads 240.6 mV at ff_hot with VIN at 3.0 V, 232.5 / 214.7 / 201.0 / 169.5 mV at ff_hot / ss_hot / tt / ss_cold on load_step with the grid, and 233.1 mV on wake_step at ff_hot (`signoff sim signoff/ldo.toml BENCH --corner CORNER`). From the output's 20 mV crossing to 0.1 mA of MN_PD the step bench reads 3.5 to 4.2 ns (3.95 to 4.69 ns before).
+
+The whole run then showed the clamp on in power-down (doc/failures.md), and MN_ARM_EN went into MP_ARM's drain. With it drawn, wake_step, load_step and the step bench read the same figures to 0.2 mV at the four corners and at ff_hot with VIN at 3.0 V, and the worst wake times move by 16 ns (1 mA) and 3 ns (0.1 mA) (`signoff sim signoff/ldo.toml wake wake_step load_step step --samples 0 --corner CORNER`, extracted core).
