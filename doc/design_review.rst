@@ -210,7 +210,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - The slope copy lifts a small node (pd_in) into a native diode on a 5 V diode, and a native follower and master 8 x wider repeat that stack onto drv_pd, so MN_PD (28 units) mirrors the stack. R_z of 600 ohm in series with C_c. The copy doubled (9 to 11 uA) against a cancel of 1.3 x at ff_hot.
      - step and load_step at every corner and over 10 samples; the step deck's pd_delay_ns and pd_peak_ma; sensor_delay's 200 mV droop.
-     - Undershoot 192 / 206 / 222 / 163 mV at tt / ss_hot / ff_hot / ss_cold on the schematic (was 256 / 295 / 287 / 221) and 223 / 238 / 257 / 190 mV extracted, and 232 mV at ss_hot and 251 mV at ff_hot once the discharge sensor was redrawn with C_F beside the copy, on the step bench. The locked rows (load_step at every corner, the step bench over 10 samples at tt and ss_hot) are met in the clean-clone CI run of commit e7d4f77: 173 to 240 mV, and at most 239.6 mV over the samples. The delay to 0.1 mA is 3.4 to 4.0 ns (schematic) against 1.5 ns aimed at; drawing puts 38 fF on pd_in, at 0.66 mV a fF (doc/attempts.md, 47 to 68).
+     - Undershoot 174 / 187 / 201 / 146 mV at tt / ss_hot / ff_hot / ss_cold on the schematic and, in the clean-clone CI run of commit 45e0816, 170 to 233 mV on load_step with its 0.125 ns grid and at most 222 mV over the step bench's samples at tt and ss_hot (extracted core), with the arming clamp and C_x of R39 and R40. The delay to 0.1 mA is 2.9 to 3.7 ns (schematic) and 3.6 to 4.4 ns (extracted) against 1.5 ns aimed at (doc/attempts.md).
    * - R29
      - Two of 90 samples at ff_hot drew up to 68.5 uA at rest with the charge sensor half-firing.
      - serious
@@ -222,7 +222,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - moderate
      - The level drive pulls the gate through its own MN_LV behind a 0.5 uA surplus sink, with a copy of 6/0.8. MN_LV has its own 1 kohm source resistor, because on MN_PD's 48 ohm a wake from 0 V peaked at 2.057 V at ff_hot on the extracted core.
      - Project rows wake_light_time (wake at 0.1 mA within 2 us, every corner) and wake_peak_vout.
-     - 0.43 to 1.54 us at the four corners on the schematic (3.4 us with a 3 uA sink). With the resistor, on the extracted core, 0.63 to 1.67 us at 0.1 mA and a wake peak of 1.86 to 1.90 V at 1 mA.
+     - 0.43 to 1.54 us at the four corners on the schematic (3.4 us with a 3 uA sink). With the resistor, on the extracted core, 0.32 to 1.47 us at 0.1 mA and a wake peak of 1.86 to 1.88 V at 1 mA (clean-clone CI run of 45e0816).
    * - R32
      - The layout script repeated one wiring block a row, and every net left its row for a metal3 column.
      - moderate
@@ -234,7 +234,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - Divider at 1.05 Mohm (1.7 uA), the charge sensor's slope stage at three quarters (3.5 uA less), the cancel at 1.3 x the copy at ff_hot.
      - quiescent at tt over 5 samples; quiescent_share block deck.
-     - 55.0 uA at tt on the schematic (quiescent_share): bias 4.0, amplifier 5.8, discharge sensor 24.4, charge sensor 16.4, pass 1.5, pass_comp 2.5, divider 1.7, level shifters 0.3 uA.
+     - 55.2 uA at tt on the schematic (quiescent_share): bias 4.0, amplifier 5.8, discharge sensor 24.7, charge sensor 16.4, pass 1.5, pass_comp 2.5, divider 1.7, level shifters 0.3 uA.
    * - R35
      - R_z makes the slope stages about four times stronger at high frequency, and their window was found without it.
      - serious
@@ -246,7 +246,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - drv_pd rests about 0.2 V at ff_hot, held by the sink below pd_in.
      - rest rows over 30 samples.
-     - 0.10 to 0.37 uA over 30 samples at ff_hot on the schematic and up to 0.22 uA on the extracted core (clean-clone CI run of e7d4f77), under the 2 uA row but above the 0.1 uA aimed at, which stays listed in signoff/pending. rest_quiescent reads at most 60.3 uA against 65 uA over the 90 samples.
+     - 0.09 to 0.32 uA over 30 samples at ff_hot on the schematic and up to 0.23 uA on the extracted core (clean-clone CI run of 45e0816), under the 2 uA row but above the 0.1 uA aimed at, which stays listed in signoff/pending. rest_quiescent reads at most 61.7 uA against 65 uA over the 90 samples.
    * - R37
      - A voltage driver loses the matched level drive that holds the wake between its limits.
      - serious
@@ -259,3 +259,15 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - The driver is a current mirror of the copy, so the pull-down stays metered by the copy's own current.
      - step at ss_cold (3.0 V) and ff_hot (3.6 V) with MN_PD's peak read from its source resistor.
      - 1.19 mA at ss_cold and 1.31 mA at ff_hot on the schematic; 1.9 mA at most on sensor_delay's held 200 mV droop.
+   * - R39
+     - A step 2 us after EN met an unarmed slope stage: up to 470 mV.
+     - serious
+     - MP_ARM pulls slope_bias from the park to a replica's level within 1 us.
+     - wake_step, every corner.
+     - 168 to 233 mV, extracted core.
+   * - R40
+     - Droop resolved: 251 mV at ff_hot, 259 mV at 3.0 V.
+     - serious
+     - C_x couples VOUT onto the cancel's gates, so the copy passes it sooner.
+     - load_step on a 0.125 ns grid; undershoot_low_supply.
+     - 232.5 / 240.6 mV, extracted.

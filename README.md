@@ -23,48 +23,50 @@ Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit e7d4f77 (verdict SIGNOFF OPEN, the spec check 1164 s and the whole CI 1537 s on 8 cores, report in build/signoff/ldo/ of that clone). Later commits change documents only. The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from a run's report, here and in doc/datasheet.md. signoff's own table marks every row of this configuration 'on the schematic', although its four drawn cells run extracted, so the From column here is the one to read. The run is timed in doc/run_times.md.
+Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit 45e0816 (verdict SIGNOFF OPEN, the spec check 1945 s and the whole CI 2349 s on 8 cores, report in build/signoff/ldo/ of that clone). Later commits change documents only. The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from a run's report, here and in doc/datasheet.md. signoff's own table marks every row of this configuration 'on the schematic', although its four drawn cells run extracted, so the From column here is the one to read. The run is timed in doc/run_times.md.
 
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
 | Output at the load, mid trim code, 0.1 to 10 mA DC, typical | at least 1.773, at most 1.827 | 1.793 V | tt | extracted core | met |
 | Output at the load, mid trim code, 0.1 to 10 mA DC, every corner | at least 1.764, at most 1.836 | 1.79 V | ss_hot | extracted core | met |
-| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.8002 % | ss_hot vref_shift=-0.03 sample 4 | extracted core | met |
-| Output error from 1.80 V before trim (printed) | no limit | -3.31 to 3.075 % | all runs | extracted core | printed (stretch) |
-| Undershoot for a 0.1 to 10 mA step | at most 250 | 239.6 mV | ff_hot | extracted core | met |
-| Overshoot for a 10 to 0.1 mA step | at most 250 | 213.2 mV | ff_hot | extracted core | met |
-| Recovery to within 2% of final value after the load-on step | at most 500 | 211.1 ns | tt | extracted core | met |
-| Recovery to within 2% of final value after the load-off step | at most 1000 | 690.7 ns | ss_hot | extracted core | met |
-| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 58.58 deg | tt iload=100u | extracted core | met |
-| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.539 us | ss_cold | extracted core | met |
-| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.58 uA | tt sample 2 | extracted core | met |
-| Input current with enable low at 85 C (reported) | no limit | 373.7 to 1664 nA | all runs | extracted core | printed (stretch) |
-| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 0.9546 dB | tt | extracted core | missed (stretch) |
+| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.6821 % | ss_hot vref_shift=-0.03 sample 3 | extracted core | met |
+| Output error from 1.80 V before trim (printed) | no limit | -3.238 to 3.067 % | all runs | extracted core | printed (stretch) |
+| Undershoot for a 0.1 to 10 mA step | at most 250 | 232.5 mV | ff_hot | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step | at most 250 | 208 mV | ff_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-on step | at most 500 | 256.9 ns | ss_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-off step | at most 1000 | 746.5 ns | ss_hot | extracted core | met |
+| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 58.65 deg | tt iload=100u | extracted core | met |
+| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.32 us | ss_cold | extracted core | met |
+| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.88 uA | tt sample 2 | extracted core | met |
+| Input current with enable low at 85 C (reported) | no limit | 373.6 to 1662 nA | all runs | extracted core | printed (stretch) |
+| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 0.9848 dB | tt | extracted core | missed (stretch) |
 | Trim comparator offset, one sigma over mismatch | at most 2 | 1.717 mV | ss_hot, sigma of 30 samples | schematic | met |
-| Model undershoot against the transistors, absolute difference, typical | at most 25 | 18.47 mV | tt | model | met |
-| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 227.6 mV | ff_hot | model | met |
+| Model undershoot against the transistors, absolute difference, typical | at most 25 | 20.63 mV | tt | model | met |
+| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 207 mV | ss_hot | model | met |
 | Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 | none | RTL | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 5 | none | RTL | missed, pending |
 | Worst setup and hold slack of the routed trim logic, slow corner, 5% derate | at least 0 | 0.265 ns | the flow's slow and fast libraries | routed logic | met |
 | Worst setup and hold slack of the routed trim logic, fast corner, 5% derate | at least 0 | 0.1814 ns | the flow's slow and fast libraries | routed logic | met |
 | Routing and antenna violations of the routed trim logic | at most 0 | 0 | the flow's slow and fast libraries | routed logic | met |
-| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.897 V | ff_hot | extracted core | met |
-| Wake-up from enable to within 2% of final value at 0.1 mA, from 0 V and from a charged output | at most 2 | 1.673 us | ss_cold iload=100u | extracted core | met |
-| Lowest VOUT through power-up and both wakes | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
+| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.884 V | ff_hot | extracted core | met |
+| Wake-up from enable to within 2% of final value at 0.1 mA, from 0 V and from a charged output | at most 2 | 1.473 us | ss_cold iload=100u | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step 2 us after EN, after a 0.1 mA wake from 0 V and from a charged output | at most 250 | 233 mV | ff_hot | extracted core | met |
+| Lowest VOUT through power-up and both wakes | at least -0.01 | -0.002366 V | ss_cold | extracted core | met |
 | Lowest VOUT through the power-down sequence | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
-| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001472 V | ff_hot | extracted core | met |
-| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.014 V | ff_hot | extracted core | missed (stretch) |
-| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.013 mV | ss_hot sample 10 | extracted core | met |
-| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.2212 uA | ff_hot sample 18 | extracted core | met |
-| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 1.135 uA | ff_hot sample 20 | extracted core | met |
-| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 60.29 uA | ss_cold sample 24 | extracted core | met |
-| Loop phase margin at 0.1 mA over mismatch | at least 45 | 58.04 deg | ff_hot iload=100u sample 17 | extracted core | met |
-| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 239.6 mV | ss_hot sample 6 | extracted core | met |
-| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.3 mV | ss_hot sample 9 | extracted core | met |
+| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step at ff_hot with VIN at 3.0 V | at most 250 | 240.6 mV | ff_hot vdd=3.0 | extracted core | met |
+| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.008 V | ff_hot | extracted core | missed (stretch) |
+| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.012 mV | ss_cold sample 8 | extracted core | met |
+| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.2253 uA | ff_hot sample 28 | extracted core | met |
+| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 1.324 uA | ff_hot sample 1 | extracted core | met |
+| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 61.68 uA | ss_cold sample 24 | extracted core | met |
+| Loop phase margin at 0.1 mA over mismatch | at least 45 | 58.35 deg | ff_hot iload=100u sample 26 | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 222 mV | ss_hot sample 8 | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.1 mV | ss_hot sample 9 | extracted core | met |
 <!-- end of results table -->
 
-Every row is met but the reset test. The undershoot holds with 10 mV to spare at ff_hot, with R_z in series with C_c and a push-pull driver on MN_PD's gate (doc/attempts.md, 47 to 68), although the slope path still reaches 0.1 mA of gate current 3.9 to 4.9 ns after the output's 20 mV crossing (step bench, tt and ss_hot samples) against the 1.5 ns aimed at. The step bench, with its own edge and source resistors, reads 251.0 mV at ff_hot with all four cells extracted, which no row judges (its mismatch row runs at tt and ss_hot). The reset test's five unknown outputs are the stored code, which trim_sar passes to CODE from reset by design (doc/attempts.md). signoff/pending lists every missed row with its best figure, and CI prints it.
+Every row is met but the reset test. Every load-step deck resolves the droop on a 0.125 ns breakpoint grid after each edge. The undershoot holds with 17.5 mV to spare at ff_hot and 9.4 mV with VIN at 3.0 V, and a step 2 us after EN reads at most 233.0 mV, with R_z in series with C_c, a driver on MN_PD's gate, the slope stage armed within 1 us of EN and C_x on its cancel (doc/attempts.md), although the slope path still reaches 0.1 mA of gate current 3.6 to 4.4 ns after the output's 20 mV crossing (step bench, tt and ss_hot samples) against the 1.5 ns aimed at. The reset test's five unknown outputs are the stored code, which trim_sar passes to CODE from reset by design (doc/attempts.md). signoff/pending lists every missed row with its best figure, and CI prints it.
 
 ## Drawn core
 
@@ -72,12 +74,12 @@ layout/ldo_core.tcl draws each leaf as its own top cell from the kit's Magic gen
 
 | Cell | Area | DRC (KLayout and Magic) | LVS (netgen) | Its row, that cell extracted | Worst | Verdict |
 |---|---|---|---|---|---|---|
-| ldo_error_amp | 1855 um2 | clean | match | phase margin at 0.1, 1 and 10 mA, at least 45 deg | 60.1 deg, tt, 0.1 mA | SIGNOFF PASS |
-| ldo_discharge_sensor | 18520 um2 | clean | match | step undershoot, at most 250 mV | 249.1 mV, ff_hot (least 183.9) | SIGNOFF PASS |
-| ldo_charge_sensor | 12012 um2 | clean | match | step overshoot, at most 250 mV | 200.3 mV, ff_hot (least 147.3) | SIGNOFF PASS |
-| ldo_pass_comp | 16838 um2 | clean | match | step undershoot, at most 250 mV | 223.6 mV, ff_hot (least 164.0) | SIGNOFF PASS |
+| ldo_error_amp | 1855 um2 | clean | match | phase margin at 0.1, 1 and 10 mA, at least 45 deg | 60.0 deg, tt, 0.1 mA | SIGNOFF PASS |
+| ldo_discharge_sensor | 22726 um2 | clean | match | step undershoot, at most 250 mV | 230.4 mV, ff_hot (least 168.0) | SIGNOFF PASS |
+| ldo_charge_sensor | 12012 um2 | clean | match | step overshoot, at most 250 mV | 200.7 mV, ff_hot (least 145.5) | SIGNOFF PASS |
+| ldo_pass_comp | 16838 um2 | clean | match | step undershoot, at most 250 mV | 203.1 mV, ff_hot (least 146.9) | SIGNOFF PASS |
 
-These figures come from the whole `signoff run signoff/CELL.toml` of each configuration in the same clean-clone CI run of commit e7d4f77. Against the schematic (step bench, `--schematic`) drawing costs the most in the discharge sensor, whose own row reads 249.1 mV at ff_hot against 222 mV, most of it the 32 fF on pd_in.
+These figures come from the whole `signoff run signoff/CELL.toml` of each configuration in the same clean-clone CI run of commit 45e0816. Against the schematic (step bench, `--schematic`) drawing costs the most in the discharge sensor, whose own row reads 230.4 mV at ff_hot against 201.3 mV (`signoff sim signoff/ldo.toml step --schematic --corner ff_hot --samples 0`).
 
 Each cell has its own configuration of kind analog (signoff/CELL.toml), which puts that extracted leaf into the whole regulator and simulates the other cells from their schematics. Magic extracts capacitance only, and its extraction of the kit's MIM unit adds 70 fF between the plates beside the device, so the extracted C_c carries 370 fF (4.6%) more than the drawn 8.06 pF. The planted layout fault (tests/faults/tail_drain_unstrapped.patch) leaves one tail unit of the amplifier without its drain vias, and ldo_error_amp's lvs catches it.
 
@@ -138,13 +140,13 @@ Run times are kept in doc/run_times.md, and the datasheet is doc/datasheet.md.
 The circuit departs from the architecture where simulation showed the plan wrong. doc/failures.md gives each case.
 
 - Both sensors have equal PMOS input pairs, because an NMOS pair at 1.2 V left no tail headroom, with the dead zone as 0.5 uA of IBIAS through 34 kohm of res_high_po on the reference side. Ports `vin vss vref fb vout nbias pbias enb_h drv_pd drv_lv boost drv_src` and `vin vss vref fb vout nbias pbias enb_h drv_sk boost drv_ch`.
-- The slope stages couple VOUT onto a copy's gate (discharge) or a held diode (charge) and act on large signals, not as current mirrors, because a diode input fast enough would need tens of uA of rest current. The discharge stage is parked at VIN in power-down and arms about 1.5 us after EN, so the re-enable droop does not fire it.
+- The slope stages couple VOUT onto a copy's gate (discharge) or a held diode (charge) and act on large signals, not as current mirrors, because a diode input fast enough would need tens of uA of rest current. The discharge stage is parked at VIN in power-down, so the re-enable droop does not fire it, and after EN MP_ARM pulls it down from the park to about 100 mV above its operating level, from a replica two diodes below VIN, so it arms within 1 us of EN. A 0.5 pF C_x from VOUT onto the rest cancel's gates, behind 17 kohm from nbias, lets the cancel go while the copy climbs on a load step.
 - The discharge slope copy drives a small node, pd_in, instead of MN_PD's gate. A native diode on a 5 V diode takes its current past the cancel, and a native follower and master eight times wider repeat that stack onto drv_pd, so MN_PD (28 units) is a current mirror of the copy with a low-impedance gate drive both ways. A 2 uA sink holds drv_pd a follower's drop below pd_in at rest.
 - The level stages drive MP_SRC, MN_SK and the amplifier's tail. A copy of the discharge sensor's adaptive tail pulls the gate through its own mirror, MN_LV on drv_lv, so the gate comes down after a wake at 0.1 mA as well as at 1 mA.
 - The amplifier's input pair is native (nfet_05v0_nvt), W/L = 16/4, with a 6 uA tail, and its load mirror is 8/4 for a smaller offset.
 - ldo_pass_comp has MP_SRC, a PMOS source from VIN onto VOUT, MN_PD of 28 units and MN_LV of 14 units, and R_z of 600 ohm (res_high_po) between the gate and C_c. MN_PD has a 48 ohm poly source resistor, MN_LV its own 1 kohm, which bounds the level drive when a wake from 0 V drives it full, and MP_SRC has 100 ohm, whose nets pd_src, lv_src and src_src the benches read. Port `drv_lv` follows `drv_pd`.
 - MP_CH's clamp is a native source follower from a replica of one pass finger at about 1 uA.
-- ldo_bias couples the enable lines onto nbias and pbias at wake.
+- ldo_bias couples the enable lines onto nbias and pbias at wake, the line onto nbias sized for C_x.
 - The divider is 1.05 Mohm (1.7 uA at tt) with 0.35 um wide long segments, because at 1.41 um their 0.7 pF of poly capacitance made a code step overshoot. The taps stay 1.41 um wide. Its speed-up pair is 0.60 and 0.10 pF, so that a code step settles to 0.1 mV within 2.1 us at every corner on the schematic.
 - trim_sar holds each bit for 10 CLK edges, so it decides 2.25 us after the code moves and raises done after 50 edges (12.5 us), instead of three clocks and 20 edges. The Verilator bench against the model needs that wait (doc/failures.md).
 - ldo_top.spice holds ldo_core (the regulation loop and the wire loads between cells) and ldo_shifters, so that loop_ac can open the loop at fb with the real level shifters in place.

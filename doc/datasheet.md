@@ -42,36 +42,36 @@ The figures in this section are from the extracted core, in the whole run named 
 
 ### Regulation
 
-With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the res_high_po divider at the selected tap, at VREF. The untrimmed output at code 16 lies within 1.790 to 1.801 V over corners with a nominal reference. The loop has at least 58 degrees of margin at every corner and load, and over 30 samples at 0.1 mA. Both sensors stay off at rest, and the whole macro draws 55.1 to 57.6 uA at 0.1 mA load (tt, five mismatch samples) and at most 60.3 uA over 30 samples at ss_cold, ss_hot and ff_hot.
+With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the res_high_po divider at the selected tap, at VREF. The untrimmed output at code 16 lies within 1.790 to 1.801 V over corners with a nominal reference. The loop has at least 58 degrees of margin at every corner and load, and over 30 samples at 0.1 mA. Both sensors stay off at rest, and the whole macro draws 54.8 to 57.9 uA at 0.1 mA load (tt, five mismatch samples) and at most 61.7 uA over 30 samples at ss_cold, ss_hot and ff_hot.
 
 ### Load steps
 
-On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The undershoot reads 173 to 240 mV over the four corners (240 mV over 10 samples at ss_hot) and the overshoot 158 to 213 mV. The output recovers within 2% in 211 ns after the load-on step and 691 ns after the load-off step at the worst corner.
+On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The undershoot reads 170 to 233 mV over the four corners, 241 mV at ff_hot with VIN at 3.0 V and at most 222 mV over 10 samples at ss_hot, and the overshoot 153 to 208 mV. A 0.125 ns breakpoint grid after each edge resolves the droop. The output recovers within 2% in 257 ns after the load-on step and 747 ns after the load-off step at the worst corner.
 
 ### Quiescent current
 
-At 0.1 mA and tt the macro draws 55.0 uA beyond the load on the schematic. Each branch's share comes from the quiescent_share block deck, a transient that feeds every cell through its own 0 V source (`signoff sim benches/blocks/blocks.toml quiescent_share --corner tt`).
+At 0.1 mA and tt the macro draws 55.2 uA beyond the load on the schematic. Each branch's share comes from the quiescent_share block deck, a transient that feeds every cell through its own 0 V source (`signoff sim benches/blocks/blocks.toml quiescent_share --corner tt`).
 
 | Branch | Share |
 |---|---|
 | ldo_bias with IBIAS | 4.0 uA |
 | ldo_error_amp | 5.8 uA |
-| ldo_discharge_sensor | 24.4 uA |
+| ldo_discharge_sensor | 24.7 uA |
 | ldo_charge_sensor | 16.4 uA |
 | ldo_pass, less the load | 1.5 uA |
 | ldo_pass_comp | 2.5 uA |
 | level shifters | 0.3 uA |
 | divider, drawn from VOUT and counted in ldo_pass | 1.7 uA |
 
-The discharge sensor's share holds the slope copy (9 to 11 uA) and its cancel of 14 uA, which the copy itself supplies but for the rest clamp's difference, and the 2 uA that holds MN_PD's gate at rest.
+The discharge sensor's share holds the slope copy (9 to 11 uA) and its cancel of 14 uA, which the copy itself supplies but for the rest clamp's difference, the 2 uA that holds MN_PD's gate at rest and the arming replica's 0.25 uA.
 
 ### Wake
 
-When EN rises the bias starts, the pass gate's pull-up releases and the gate comes down on its Miller plateau, so VOUT ramps at the level path's current over C_c. The output settles within 2% in at most 1.54 us with a 1 mA load and 1.67 us with 0.1 mA, from 0 V and from a charged output, and peaks at no more than 1.897 V. MN_LV, which carries the level stage's pull-down onto the gate, has its own 1 kohm source resistor, so a wake from 0 V cannot take the gate far below its final value (on MN_PD's 48 ohm the peak was 2.057 V at ff_hot). The discharge sensor's slope stage is parked at VIN in power-down and arms about 1.5 us after EN, so the wake's own slope does not fire it.
+When EN rises the bias starts, the pass gate's pull-up releases and the gate comes down on its Miller plateau, so VOUT ramps at the level path's current over C_c. The output settles within 2% in at most 1.32 us with a 1 mA load and 1.47 us with 0.1 mA, from 0 V and from a charged output, and peaks at no more than 1.884 V. MN_LV, which carries the level stage's pull-down onto the gate, has its own 1 kohm source resistor, so a wake from 0 V cannot take the gate far below its final value (on MN_PD's 48 ohm the peak was 2.057 V at ff_hot). The discharge sensor's slope stage is parked at VIN in power-down, so the re-enable droop does not fire it, and MP_ARM brings it from the park to its operating level within 1 us of EN. A 0.1 to 10 mA step 2 us after EN, after a 0.1 mA wake from 0 V or from a charged output, undershoots by 168 to 233 mV over the four corners (wake_step).
 
 ### Power-down
 
-With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 0.2 ms. The input current at 85 C is 374 to 1664 nA over the corners, with EN low and with VDDL lost.
+With EN low the bias and both sensors are cut, the pass gate is pulled to VIN, and VOUT is released. The divider stays on VOUT, so a released output decays with a time constant of about 0.2 ms. The input current at 85 C is 374 to 1662 nA over the corners, with EN low and with VDDL lost.
 
 ### Trim
 
@@ -91,49 +91,51 @@ The tester applies 3.3 V, 27 C, a 1 mA load and VTARGET = 1.80 V, and clocks CLK
 
 - With VDDL absent every level shifter rests low, so the macro stays off whatever EN does. The pass gate drive stays below 0.4 mV after VDDL is lost with EN asserted.
 - IBIAS must be present before EN rises. Without it the amplifier and the sensors have no bias and the output is not regulated.
-- At ff_hot the output peaks at up to 2.014 V after the 10 to 0.1 mA step, above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing.
+- At ff_hot the output peaks at up to 2.008 V after the 10 to 0.1 mA step (2.013 V with VIN at 3.0 V), above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit e7d4f77 (verdict SIGNOFF OPEN). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator's own bench, "model" the real-number model fitted at that corner, "RTL" the trim logic's testbenches, and "routed logic" trim_sar after the OpenROAD flow. Where a row holds over mismatch, the corner names the worst sample. Rows marked pending miss their limit and are listed, with their cause, under Limitations.
+Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit 45e0816 (verdict SIGNOFF OPEN). The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator's own bench, "model" the real-number model fitted at that corner, "RTL" the trim logic's testbenches, and "routed logic" trim_sar after the OpenROAD flow. Where a row holds over mismatch, the corner names the worst sample. Rows marked pending miss their limit and are listed, with their cause, under Limitations.
 
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
 | Output at the load, mid trim code, 0.1 to 10 mA DC, typical | at least 1.773, at most 1.827 | 1.793 V | tt | extracted core | met |
 | Output at the load, mid trim code, 0.1 to 10 mA DC, every corner | at least 1.764, at most 1.836 | 1.79 V | ss_hot | extracted core | met |
-| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.8002 % | ss_hot vref_shift=-0.03 sample 4 | extracted core | met |
-| Output error from 1.80 V before trim (printed) | no limit | -3.31 to 3.075 % | all runs | extracted core | printed (stretch) |
-| Undershoot for a 0.1 to 10 mA step | at most 250 | 239.6 mV | ff_hot | extracted core | met |
-| Overshoot for a 10 to 0.1 mA step | at most 250 | 213.2 mV | ff_hot | extracted core | met |
-| Recovery to within 2% of final value after the load-on step | at most 500 | 211.1 ns | tt | extracted core | met |
-| Recovery to within 2% of final value after the load-off step | at most 1000 | 690.7 ns | ss_hot | extracted core | met |
-| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 58.58 deg | tt iload=100u | extracted core | met |
-| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.539 us | ss_cold | extracted core | met |
-| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.58 uA | tt sample 2 | extracted core | met |
-| Input current with enable low at 85 C (reported) | no limit | 373.7 to 1664 nA | all runs | extracted core | printed (stretch) |
-| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 0.9546 dB | tt | extracted core | missed (stretch) |
+| Output error from 1.80 V after trim, 0.1 to 10 mA DC, reference offset -3% and +3% | at least -1.5, at most 1.5 | -0.6821 % | ss_hot vref_shift=-0.03 sample 3 | extracted core | met |
+| Output error from 1.80 V before trim (printed) | no limit | -3.238 to 3.067 % | all runs | extracted core | printed (stretch) |
+| Undershoot for a 0.1 to 10 mA step | at most 250 | 232.5 mV | ff_hot | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step | at most 250 | 208 mV | ff_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-on step | at most 500 | 256.9 ns | ss_hot | extracted core | met |
+| Recovery to within 2% of final value after the load-off step | at most 1000 | 746.5 ns | ss_hot | extracted core | met |
+| Loop phase margin at 0.1, 1 and 10 mA | at least 45 | 58.65 deg | tt iload=100u | extracted core | met |
+| Wake-up from enable to within 2% of final value, 1 mA load | at most 2 | 1.32 us | ss_cold | extracted core | met |
+| Input current minus load current at 0.1 mA, typical, over mismatch | at most 60 | 57.88 uA | tt sample 2 | extracted core | met |
+| Input current with enable low at 85 C (reported) | no limit | 373.6 to 1662 nA | all runs | extracted core | printed (stretch) |
+| Supply rejection at 1 MHz with 10 mA load, typical (stretch) | at least 30 | 0.9848 dB | tt | extracted core | missed (stretch) |
 | Trim comparator offset, one sigma over mismatch | at most 2 | 1.717 mV | ss_hot, sigma of 30 samples | schematic | met |
-| Model undershoot against the transistors, absolute difference, typical | at most 25 | 18.47 mV | tt | model | met |
-| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 227.6 mV | ff_hot | model | met |
+| Model undershoot against the transistors, absolute difference, typical | at most 25 | 20.63 mV | tt | model | met |
+| Undershoot for a 0.1 to 10 mA step, from the real-number model | at most 250 | 207 mV | ss_hot | model | met |
 | Failed checks of the self-checking bench around the model (Verilator) | at most 0 | 0 | none | RTL | met |
 | Unknown outputs after reset (Icarus) | at most 0 | 5 | none | RTL | missed, pending |
 | Worst setup and hold slack of the routed trim logic, slow corner, 5% derate | at least 0 | 0.265 ns | the flow's slow and fast libraries | routed logic | met |
 | Worst setup and hold slack of the routed trim logic, fast corner, 5% derate | at least 0 | 0.1814 ns | the flow's slow and fast libraries | routed logic | met |
 | Routing and antenna violations of the routed trim logic | at most 0 | 0 | the flow's slow and fast libraries | routed logic | met |
-| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.897 V | ff_hot | extracted core | met |
-| Wake-up from enable to within 2% of final value at 0.1 mA, from 0 V and from a charged output | at most 2 | 1.673 us | ss_cold iload=100u | extracted core | met |
-| Lowest VOUT through power-up and both wakes | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
+| Peak VOUT during both wakes, below the rating of the 1.8 V devices that it feeds | at most 1.98 | 1.884 V | ff_hot | extracted core | met |
+| Wake-up from enable to within 2% of final value at 0.1 mA, from 0 V and from a charged output | at most 2 | 1.473 us | ss_cold iload=100u | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step 2 us after EN, after a 0.1 mA wake from 0 V and from a charged output | at most 250 | 233 mV | ff_hot | extracted core | met |
+| Lowest VOUT through power-up and both wakes | at least -0.01 | -0.002366 V | ss_cold | extracted core | met |
 | Lowest VOUT through the power-down sequence | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
-| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001472 V | ff_hot | extracted core | met |
-| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.014 V | ff_hot | extracted core | missed (stretch) |
-| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.013 mV | ss_hot sample 10 | extracted core | met |
-| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.2212 uA | ff_hot sample 18 | extracted core | met |
-| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 1.135 uA | ff_hot sample 20 | extracted core | met |
-| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 60.29 uA | ss_cold sample 24 | extracted core | met |
-| Loop phase margin at 0.1 mA over mismatch | at least 45 | 58.04 deg | ff_hot iload=100u sample 17 | extracted core | met |
-| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 239.6 mV | ss_hot sample 6 | extracted core | met |
-| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.3 mV | ss_hot sample 9 | extracted core | met |
+| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step at ff_hot with VIN at 3.0 V | at most 250 | 240.6 mV | ff_hot vdd=3.0 | extracted core | met |
+| Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.008 V | ff_hot | extracted core | missed (stretch) |
+| Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.012 mV | ss_cold sample 8 | extracted core | met |
+| MN_PD current at rest, its share of the quiescent budget, over mismatch | at most 2 | 0.2253 uA | ff_hot sample 28 | extracted core | met |
+| MP_SRC current at rest, its share of the quiescent budget, over mismatch | at most 5 | 1.324 uA | ff_hot sample 1 | extracted core | met |
+| Input current less load current at 0.1 mA over mismatch at the extreme corners, the typical budget plus 85 C leakage; a sensor that fires at rest draws hundreds of uA | at most 65 | 61.68 uA | ss_cold sample 24 | extracted core | met |
+| Loop phase margin at 0.1 mA over mismatch | at least 45 | 58.35 deg | ff_hot iload=100u sample 26 | extracted core | met |
+| Undershoot for a 0.1 to 10 mA step over mismatch | at most 250 | 222 mV | ss_hot sample 8 | extracted core | met |
+| Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.1 mV | ss_hot sample 9 | extracted core | met |
 <!-- end of results table -->
 
 ## Curves
@@ -167,11 +169,11 @@ The error amplifier, both sensors and ldo_pass_comp (the compensation capacitor 
 | Cell | Area | DRC (KLayout and Magic) | LVS (netgen) |
 |---|---|---|---|
 | ldo_error_amp | 1855 um2 | clean | match |
-| ldo_discharge_sensor | 18520 um2 | clean | match |
+| ldo_discharge_sensor | 22726 um2 | clean | match |
 | ldo_charge_sensor | 12012 um2 | clean | match |
 | ldo_pass_comp | 16838 um2 | clean | match |
 
-DRC and LVS are from the whole run of each cell's own configuration (`signoff run signoff/CELL.toml`) in the same CI run of commit e7d4f77. The views are rendered from the layout script's GDS by `make layout-png`.
+DRC and LVS are from the whole run of each cell's own configuration (`signoff run signoff/CELL.toml`) in the same CI run of commit 45e0816. The views are rendered from the layout script's GDS by `make layout-png`.
 
 ![ldo_error_amp](layout_ldo_error_amp.png) ![ldo_pass_comp](layout_ldo_pass_comp.png)
 
@@ -181,11 +183,11 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 
 ## Limitations
 
-- MN_PD reaches 0.1 mA 3.9 to 4.9 ns after the output has fallen by 20 mV (step bench, tt and ss_hot samples), against 1.5 ns aimed at, and the drawn driver input node carries 32 fF. The undershoot meets its limit with 10 mV to spare at ff_hot, and the step bench, which no row judges at ff_hot, reads 251 mV there.
-- MN_PD carries up to 0.22 uA at rest over 30 samples at ff_hot, against the 0.1 uA that the design review sets, because the native follower leaks into drv_pd at ff_hot.
+- MN_PD reaches 0.1 mA 3.6 to 4.4 ns after the output has fallen by 20 mV (step bench, tt and ss_hot samples, extracted core; 2.9 to 3.7 ns on the schematic), against 1.5 ns aimed at. The undershoot meets its limit with 9.4 mV to spare at ff_hot with VIN at 3.0 V.
+- MN_PD carries up to 0.23 uA at rest over 30 samples at ff_hot, against the 0.1 uA that the design review sets, because the native follower leaks into drv_pd at ff_hot.
 - Supply rejection at 1 MHz and 10 mA is 1.0 dB, because the loop gain is near unity there.
-- The output peaks at up to 2.014 V after the load-off step at ff_hot.
-- The real-number model reads 18.5 mV below the transistors' undershoot at tt and 23.3 mV below at ff_hot, because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks (doc/model.md).
+- The output peaks at up to 2.008 V after the load-off step at ff_hot, and 2.013 V with VIN at 3.0 V.
+- The real-number model reads 20.6 mV below the transistors' undershoot at tt and 28.3 mV below at ff_hot (204.2 against 232.5 mV), because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks (doc/model.md).
 - trim_sar's wait of 2.25 us a bit is set by its bench against the model, which fails 3 near-tie trims with 1.75 us. The transistors end a code step within 0.4 mV after 1.75 us and within 0.1 mV after 2.25 us.
 - trim_sar passes stored_code straight to CODE from reset, so an unknown stored code is an unknown CODE. The reset test counts these five bits and the row stays unmet.
 - trim_sar's reset is not synchronised to CLK, and done stays high until the next reset. The flow was timed with one nominal RC extraction for both corners, and its GDS was not checked by LVS or KLayout DRC.

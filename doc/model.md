@@ -79,16 +79,16 @@ Every parameter but the bench's load (C_L, R_WIRE) and the step DT comes from a 
 
 ## Agreement with the transistors
 
-The model bench prints undershoot_model_mv at every corner. At tt it also runs the step bench's load-on edge through the same netlist and prints undershoot_error_mv, the absolute difference, against which the specification allows 25 mV. The figures below are from the model bench at each corner (`signoff sim signoff/ldo.toml model --corner CORNER`, four drawn cells extracted) on the sources of commit 3046f7d, whose circuit is that of the final commit.
+The model bench prints undershoot_model_mv at every corner. At tt it also runs the step bench's load-on edge through the same netlist and prints undershoot_error_mv, the absolute difference, against which the specification allows 25 mV. The figures below are from the model bench at each corner in the clean-clone CI run of commit 45e0816 (`signoff run signoff/ldo.toml`, four drawn cells extracted).
 
 | Corner | R_Z | C_C | Model | Transistors | Difference |
 |---|---|---|---|---|---|
-| tt | 598 ohm | 8.49 pF | 199.5 mV | 218.0 mV (model bench's own step run) | 18.5 mV |
-| ss_cold | 659 ohm | 9.49 pF | 170.7 mV | 185.1 mV | 14.4 mV |
-| ss_hot | 698 ohm | 9.49 pF | 225.5 mV | 232.4 mV | 6.9 mV |
-| ff_hot | 531 ohm | 7.55 pF | 227.6 mV | 251.0 mV | 23.3 mV |
+| tt | 599 ohm | 8.49 pF | 180.4 mV | 201.0 mV (model bench's own step run) | 20.6 mV |
+| ss_cold | 659 ohm | 9.48 pF | 149.4 mV | 169.5 mV | 20.1 mV |
+| ss_hot | 698 ohm | 9.49 pF | 207.0 mV | 214.7 mV | 7.7 mV |
+| ff_hot | 531 ohm | 7.54 pF | 204.2 mV | 232.5 mV | 28.3 mV |
 
-The transistor figures at ss_cold, ss_hot and ff_hot are the step bench's (`signoff sim signoff/ldo.toml step --samples 0` at each corner, same circuit, extracted core), which the model bench does not rerun. R_Z is the 600 ohm resistor at each corner's resistor spread. The model stays below the transistors, most at ff_hot, because its fitted slope delay (1.3 ns at tt) is shorter than the 3.4 to 4.7 ns that the step bench reads from the 20 mV crossing to 0.1 mA of gate pull-down.
+The transistor figures at ss_cold, ss_hot and ff_hot are load_step's in the same run, which the model bench does not rerun. R_Z is the 600 ohm resistor at each corner's resistor spread. The model stays below the transistors, most at ff_hot, because its fitted slope delay is shorter than the 3.6 to 4.4 ns that the step bench reads from the 20 mV crossing to 0.1 mA of gate pull-down (tt and ss_hot samples).
 
 Code steps from 16 to 24 and back at 1 mA are also run at tt on both and read when trim_sar takes its decision after the code moves. With the threshold law both directions end within 0.02 mV on the model 3.75 us after the step, against 9.99 mV short after the fall with the soft threshold. In a closed-loop comparison at 100 ns spacing the model's shortfall after 16 to 24 reads 43.0, 28.3, 17.4, 9.2 and 4.9 mV at 0.1, 0.3, 0.5, 0.75 and 1 us, against 43.7, 29.6, 16.9, 6.8 and 2.1 mV on the transistors, so the model's tail after 750 ns is still slower.
 

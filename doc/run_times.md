@@ -9,6 +9,7 @@ We time the whole CI on a clean clone with the shared folder beside it, as CI ru
 | `.ci/run` on a clean clone of commit 5513157 (documents and pending reasons changed since e7d4f77), 8 cores | 1663 s (27 min 43 s), spec check 1274 s, faults 132 s |
 | of which `signoff run signoff/ldo.toml -j 8`, spec check | 1164 s |
 | of which the same run's faults check (three planted faults) | 127 s |
+| `.ci/run` on a clean clone of commit 45e0816 (load-step decks on a breakpoint grid, wake_step added), 8 cores | 2349 s (39 min 9 s), spec check 1945 s, faults 135 s |
 | `signoff run signoff/ldo_charge_sensor.toml` | 46 s |
 | `signoff run signoff/ldo_discharge_sensor.toml` | 52 s |
 | `signoff run signoff/ldo_error_amp.toml` | 27 s |
@@ -26,3 +27,5 @@ Not kept: `set xtrtol=7` in the trim bench's start-up file. ngspice lowers trtol
 A 2-core machine would take about 80 minutes for the whole CI.
 
 Each configuration's log in build/signoff/NAME/ holds the time of every run.
+
+The breakpoint grid after each of load_step's sixteen edges took load_step from 321 to 3034 core-seconds in the clean-clone run of commit 45e0816, each corner's run up to 650 s, and wake_step adds 355 core-seconds; the spec check rose from 1164 s to 1945 s. The per-configuration times in the table above are those of the run of commit e7d4f77.
