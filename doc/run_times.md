@@ -10,6 +10,7 @@ We time the whole CI on a clean clone with the shared folder beside it, as CI ru
 | of which `signoff run signoff/ldo.toml -j 8`, spec check | 1164 s |
 | of which the same run's faults check (three planted faults) | 127 s |
 | `.ci/run` on a clean clone of commit 45e0816 (load-step decks on a breakpoint grid, wake_step added), 8 cores | 2349 s (39 min 9 s), spec check 1945 s, faults 135 s |
+| `.ci/run` on a clean clone of commit 74919f8 (documents and pending notes changed since 45e0816, the same results table), 8 cores | 2130 s (35 min 30 s), spec check 1709 s, faults 135 s |
 | `signoff run signoff/ldo_charge_sensor.toml` | 46 s |
 | `signoff run signoff/ldo_discharge_sensor.toml` | 52 s |
 | `signoff run signoff/ldo_error_amp.toml` | 27 s |
