@@ -1,5 +1,5 @@
 * TIME GRID
-* Breakpoints every 0.125 ns for 60 ns from start, so a 5 ns edge and the extreme after it
+* Breakpoints at most 0.1 ns apart (four in each 0.25 ns period) for 60 ns from start, so a 5 ns edge and the extreme after it
 * are resolved while the rest of the run takes long steps. A 5 ns maximum step alone steps
 * over the bottom of the droop.
 .subckt edge_grid node start=0

@@ -210,7 +210,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - serious
      - The slope copy lifts a small node (pd_in) into a native diode on a 5 V diode, and a native follower and master 8 x wider repeat that stack onto drv_pd, so MN_PD (28 units) mirrors the stack. R_z of 600 ohm in series with C_c. The copy doubled (9 to 11 uA) against a cancel of 1.3 x at ff_hot.
      - step and load_step at every corner and over 10 samples; the step deck's pd_delay_ns and pd_peak_ma; sensor_delay's 200 mV droop.
-     - Undershoot 174 / 187 / 201 / 146 mV at tt / ss_hot / ff_hot / ss_cold on the schematic and, in the clean-clone CI run of commit 45e0816, 170 to 233 mV on load_step with its 0.125 ns grid and at most 222 mV over the step bench's samples at tt and ss_hot (extracted core), with the arming clamp and C_x of R39 and R40. The delay to 0.1 mA is 2.9 to 3.7 ns (schematic) and 3.6 to 4.4 ns (extracted) against 1.5 ns aimed at (doc/attempts.md).
+     - Undershoot 174 / 187 / 201 / 146 mV at tt / ss_hot / ff_hot / ss_cold on the schematic and, in the clean-clone CI run of commit 45e0816, 170 to 233 mV on load_step with its 0.1 ns breakpoint grid and at most 222 mV over the step bench's samples at tt and ss_hot (extracted core), with the arming clamp and C_x of R39 and R40. The delay to 0.1 mA is 2.9 to 3.7 ns (schematic) and 3.6 to 4.4 ns (extracted) against 1.5 ns aimed at (doc/attempts.md).
    * - R29
      - Two of 90 samples at ff_hot drew up to 68.5 uA at rest with the charge sensor half-firing.
      - serious
@@ -269,5 +269,5 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - Droop resolved: 251 mV at ff_hot, 259 mV at 3.0 V.
      - serious
      - C_x couples VOUT onto the cancel's gates, so the copy passes it sooner.
-     - load_step on a 0.125 ns grid; undershoot_low_supply.
+     - load_step on a 0.1 ns breakpoint grid; undershoot_low_supply.
      - 232.5 / 240.6 mV, extracted.

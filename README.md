@@ -66,7 +66,7 @@ Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` insi
 | Overshoot for a 10 to 0.1 mA step over mismatch | at most 250 | 209.1 mV | ss_hot sample 9 | extracted core | met |
 <!-- end of results table -->
 
-Every row is met but the reset test. Every load-step deck resolves the droop on a 0.125 ns breakpoint grid after each edge. The undershoot holds with 17.5 mV to spare at ff_hot and 9.4 mV with VIN at 3.0 V, and a step 2 us after EN reads at most 233.0 mV, with R_z in series with C_c, a driver on MN_PD's gate, the slope stage armed within 1 us of EN and C_x on its cancel (doc/attempts.md), although the slope path still reaches 0.1 mA of gate current 3.6 to 4.4 ns after the output's 20 mV crossing (step bench, tt and ss_hot samples) against the 1.5 ns aimed at. The reset test's five unknown outputs are the stored code, which trim_sar passes to CODE from reset by design (doc/attempts.md). signoff/pending lists every missed row with its best figure, and CI prints it.
+Every row is met but the reset test. Every load-step deck resolves the droop on a breakpoint grid after each edge, at most 0.1 ns apart. The undershoot holds with 17.5 mV to spare at ff_hot and 9.4 mV with VIN at 3.0 V, and a step 2 us after EN reads at most 233.0 mV, with R_z in series with C_c, a driver on MN_PD's gate, the slope stage armed within 1 us of EN and C_x on its cancel (doc/attempts.md), although the slope path still reaches 0.1 mA of gate current 3.6 to 4.4 ns after the output's 20 mV crossing (step bench, tt and ss_hot samples) against the 1.5 ns aimed at. The reset test's five unknown outputs are the stored code, which trim_sar passes to CODE from reset by design (doc/attempts.md). signoff/pending lists every missed row with its best figure, and CI prints it.
 
 ## Drawn core
 

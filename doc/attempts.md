@@ -226,7 +226,7 @@ With the step moved 6 us after EN, attempt 1 reads 248 mV at ff_hot and the circ
 
 ## Undershoot at ff_hot and at ff, 3.0 V, 85 C (limit 250 mV)
 
-With the droop resolved on a 0.125 ns grid the step bench reads 251.0 mV at ff_hot and 259.5 mV at ff_hot with VIN at 3.0 V (232 / 218 / 185 mV at ss_hot / tt / ss_cold), against 239.6 mV from load_step's 5 ns maximum step. The gate pull-down still waits for the copy to climb past its cancel, 1.3 to 1.45 times its rest current. Each row is one change on the extracted netlist in copies of the run folders of `signoff sim signoff/ldo.toml step --samples 0 --corner CORNER`, with attempt 4 above in place from D2 on, read at ff_hot with VIN at 3.0 V / ff_hot / ss_hot / tt / ss_cold. Firings are counted by load_step's post script in copies of its run folders at the four locked corners.
+With the droop resolved on the step deck's breakpoint grid, at most 0.1 ns apart, the step bench reads 251.0 mV at ff_hot and 259.5 mV at ff_hot with VIN at 3.0 V (232 / 218 / 185 mV at ss_hot / tt / ss_cold), against 239.6 mV from load_step's 5 ns maximum step. The gate pull-down still waits for the copy to climb past its cancel, 1.3 to 1.45 times its rest current. Each row is one change on the extracted netlist in copies of the run folders of `signoff sim signoff/ldo.toml step --samples 0 --corner CORNER`, with attempt 4 above in place from D2 on, read at ff_hot with VIN at 3.0 V / ff_hot / ss_hot / tt / ss_cold. Firings are counted by load_step's post script in copies of its run folders at the four locked corners.
 
 | # | Change | Undershoot | Notes |
 |---|---|---|---|

@@ -46,7 +46,7 @@ With EN high and CLK low, the error amplifier holds fb, taken from VOUT by the r
 
 ### Load steps
 
-On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The undershoot reads 170 to 233 mV over the four corners, 241 mV at ff_hot with VIN at 3.0 V and at most 222 mV over 10 samples at ss_hot, and the overshoot 153 to 208 mV. A 0.125 ns breakpoint grid after each edge resolves the droop. The output recovers within 2% in 257 ns after the load-on step and 747 ns after the load-off step at the worst corner.
+On a 0.1 to 10 mA step the output falls until the pass gate has come down by the 0.36 V of extra V_SG that 10 mA needs. The discharge sensor's slope stage couples the falling output onto a PMOS copy, whose current a native-follower stack mirrors onto MN_PD's gate, while R_z lets the gate move on its own capacitance before C_c, and its level stage drives MP_SRC onto VOUT and raises the amplifier's tail. The charge sensor does the same in the other direction on a 10 to 0.1 mA step, through MP_CH (clamped at a replica of the light-load gate voltage) and MN_SK. The undershoot reads 170 to 233 mV over the four corners, 241 mV at ff_hot with VIN at 3.0 V and at most 222 mV over 10 samples at ss_hot, and the overshoot 153 to 208 mV. A breakpoint grid after each edge, at most 0.1 ns apart, resolves the droop. The output recovers within 2% in 257 ns after the load-on step and 747 ns after the load-off step at the worst corner.
 
 ### Quiescent current
 

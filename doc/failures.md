@@ -25,7 +25,7 @@ Figures in this part come from `signoff sim` runs on the schematic in scratch fo
 - **Slow settling at 0.1 mA after a wake.** While the slope stage arms, MP_SRC carries the light load at the discharge sensor's trip and the amplifier sees only the dead zone, so the gate came down at about 0.3 V/us and VOUT sat 20 to 45 mV low until 5 to 6 us after EN. The level drive below and, later, the arming clamp cover it.
 - **Slope stage armed 5 us after a wake.** The park's release was meant to arm the stage about 1.5 us after EN, but a wake from 0 V coupled slope_bias above VIN through C_f, and only the 1.5 uA diode bias brought it down, at 0.39 V/us. A 0.1 to 10 mA step 2 us after EN undershot by 342 to 470 mV on the extracted core (wake_step, four corners), because MN_PD took no part in the edge. No bench stepped the load within 6 us of EN. Fix: MP_ARM pulls slope_bias down to about 100 mV above the diode's level from a replica two diodes below VIN, so the stage arms within 1 us of EN, and wake_step is a row.
 - **Arming clamp on in power-down.** With nbias cut, the unbiased replica sank to 1.09 V at ss_cold and MP_ARM pulled slope_bias against the park, so the macro drew 44 uA with EN low at -40 C and 2.6 uA at 85 C (powerdown, extracted core; 0.56 uA before the clamp). Fix: MN_ARM_EN, gated by the enable inverter, opens MP_ARM's drain in power-down (0.56 uA at ss_cold and 85 C again).
-- **Undershoot read low with a 5 ns time step.** load_step ran with a 5 ns maximum step and no breakpoints after its edges, and read the full step's undershoot at 239.6 mV at ff_hot where a 0.125 ns grid reads 251.0 mV, and 259.5 mV with VIN at 3.0 V (extracted core). Fix: a breakpoint grid after each edge in every load-step deck, and a row at ff_hot with VIN at 3.0 V.
+- **Undershoot read low with a 5 ns time step.** load_step ran with a 5 ns maximum step and no breakpoints after its edges, and read the full step's undershoot at 239.6 mV at ff_hot where the step deck's breakpoint grid, at most 0.1 ns apart, reads 251.0 mV, and 259.5 mV with VIN at 3.0 V (extracted core). Fix: a breakpoint grid after each edge in every load-step deck, and a row at ff_hot with VIN at 3.0 V.
 - **Undershoot over 250 mV at fast and hot corners.** The gate pull-down waits while the copy climbs past its cancel, 1.3 to 1.45 times its rest current. Fix: C_x couples a falling VOUT onto the cancel's gates, so the cancel lets go while the copy climbs (240.6 mV at ff_hot and 3.0 V, 232.5 mV at ff_hot, extracted core). C_x hangs on nbias behind R_x and slowed nbias at EN, which put the wake at 1 mA at ff_hot at 1.19 us against 0.49 us, so ldo_bias's kick onto nbias grew from 5 to 14 um square.
 - **Wake at ss_cold over 2 us.** With both new sensors the wake from 0 V took 2.6 to 3.1 us at ss_cold. The charge slope stage held MP_CH on through the slow ramp, the clamp kept the pass near 1 mA against the 1 mA load, and nothing but the amplifier pulled the gate down. Fix: a small copy of the discharge sensor's adaptive tail sources into drv_pd, so a level stage near its limit drives MN_PD past the rest cancel (1.76 us worst, extracted). Its size is set between the wake at ss_cold and the peak on re-enable at ff_hot (1.984 V at 4/0.75, 1.939 V at 4/0.8).
 - **Trim off at ss_cold after the amplifier was changed.** With a 32/2 pair at 6 uA, tried for more slew under boost, trim with the reference 3% high ended at 2.78% at ss_cold, and the phase margin at 0.1 mA rose by about 9 degrees, a sign of a slower loop. Fix: the first pair (16/4), now at 6 uA, -0.94% worst.
