@@ -2,6 +2,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+# plain make runs the typical run below, not the first target of an included file
+.DEFAULT_GOAL := all
 CORNERS := tt ss_cold ss_hot ff_hot
 
 include logic/Makefile.inc
@@ -11,7 +13,7 @@ include model/Makefile.inc
 .PHONY: all logic test unit signoff lock blocks crossings layout layout-png plots datasheet-table clean
 
 # TYPICAL RUN
-all: logic
+all: logic layout
 	signoff sim signoff/ldo.toml dc --corner tt
 	signoff sim signoff/ldo.toml load_step --corner tt
 

@@ -116,7 +116,7 @@ trim_sar (logic/trim_sar.sv) sits outside the macro. Its stored_code input carri
 
 The project needs the `signoff` command, the project's sign-off tool, with ngspice 45, Icarus Verilog, Verilator, Magic, netgen, KLayout, Yosys with its slang frontend, OpenROAD, the OpenROAD flow under $FLOW_HOME and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off; SIGNOFF OPEN means that every failure is on the pending list.
 
-    make              # builds the trim logic, runs the dc and load_step benches at tt
+    make              # builds the trim logic, draws the core, runs the dc and load_step benches at tt
     make test         # unit tests, then the layout, then signoff run on every configuration in signoff/
     make layout       # draws the core cells into build/layout/
     make layout-png   # renders each drawn cell to doc/layout_CELL.png
