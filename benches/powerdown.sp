@@ -5,7 +5,7 @@
 
 * SEQUENCE
 * VIN ramps to vdd in 10 us with VDDL absent, VDDL up at 20 us, EN high at 22 us,
-* VDDL lost at 40 us with EN still asserted, VDDL back at 80 us with EN low
+* VDDL lost at 40 us with EN falling with it (EN high without VDDL is not a supported state), VDDL back at 80 us with EN low
 VINS vin_src 0 pwl(0 0 10u {vdd})
 VDDL vddl 0 pwl(0 0 20u 0 21u {vddl} 40u {vddl} 41u 0 80u 0 81u {vddl})
 VEN en_src 0 pwl(0 0 22u 0 22.001u {vddl} 40u {vddl} 41u 0)

@@ -16,7 +16,7 @@ XMP_QB qb q vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XMP_DET1 det_mid vddl vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ two longest bins in series, about 60 nA at tt
 XMP_DET2 det vddl det_mid vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN_DET det vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_FORCE q det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds q low, so out rests low
+XMN_FORCE q det vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds q low, so out rests low while in is low (with in high, qb is low too and both outputs go high)
 
 * OUTPUT BUFFERS
 XMP_OUT out qb vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.5 pF of enable gates in a few ns

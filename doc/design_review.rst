@@ -65,7 +65,7 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - Level shifters start at random with VDDL absent.
      - moderate
      - VDDL-absent detector in each shifter forces the output low.
-     - powerdown: VIN ramp with VDDL at 0, and VDDL lost with EN high (project row off_without_vddl).
+     - powerdown: VIN ramp with VDDL at 0, and VDDL lost with EN falling with it (project row off_without_vddl).
      - Gate within 0.4 mV of VIN after VDDL loss at every corner.
    * - R10
      - Bench sinks pulled a released VOUT below ground.
@@ -271,3 +271,9 @@ The plan was reviewed twice before transistors were drawn, by reading and hand c
      - C_x couples VOUT onto the cancel's gates, so the copy passes it sooner.
      - load_step on a 0.1 ns breakpoint grid; undershoot_low_supply.
      - 232.5 / 240.6 mV, extracted.
+   * - R41
+     - VDDL lost with EN held high: both shifter outputs drive high and the macro turns partly on.
+     - moderate
+     - None in the circuit; the datasheet requires EN low without VDDL.
+     - None; powerdown drops EN with VDDL.
+     - Open.

@@ -54,7 +54,7 @@ Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` insi
 | Undershoot for a 0.1 to 10 mA step 2 us after EN, after a 0.1 mA wake from 0 V and from a charged output | at most 250 | 233 mV | ff_hot | extracted core | met |
 | Lowest VOUT through power-up and both wakes | at least -0.01 | -0.002366 V | ss_cold | extracted core | met |
 | Lowest VOUT through the power-down sequence | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
-| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
+| Pass gate drive after VDDL is lost, EN falling with it | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
 | Undershoot for a 0.1 to 10 mA step at ff_hot with VIN at 3.0 V | at most 250 | 240.6 mV | ff_hot vdd=3.0 | extracted core | met |
 | Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.008 V | ff_hot | extracted core | missed (stretch) |
 | Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.012 mV | ss_cold sample 8 | extracted core | met |
@@ -102,7 +102,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy of the tree, and
 | VSS | 0 V | ground |
 | VOUT | 1.80 V | regulated output |
 | VDDL | 1.62 to 1.98 V | logic supply of the level shifters' input side and the comparator |
-| EN | VDDL logic | high is on; IBIAS must be present before EN rises |
+| EN | VDDL logic | high is on; IBIAS must be present, with its pin settled at its operating level (1.91 to 2.33 V), before EN rises. |
 | VREF | 1.20 V | reference, 10 kohm source |
 | IBIAS | 2 uA into the pin | bias current, cut by the system in power-down |
 | CLK | VDDL logic, 4 MHz | trim only, held low otherwise |

@@ -32,7 +32,7 @@ The trim logic's own ports are listed under Trim.
 | Load current | 0.1 to 10 mA, edges of 5 ns or slower |
 | Load capacitance | 200 pF of cap_mim_m3_1 behind a 0.5 ohm wire (178 pF at the cap-low corner) |
 | Reference | 1.20 V ±3%, trimmed out |
-| Bias current | 2 uA, present before EN rises |
+| Bias current | 2 uA. IBIAS must be present, with its pin settled at its operating level (1.91 to 2.33 V), before EN rises. |
 
 The sign-off corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, resistors and capacitors high), ss_hot (3.0 V, 85 C, high) and ff_hot (3.6 V, 85 C, low). VDDL is 1.8 V at tt, 1.62 V at the slow corners and 1.98 V at ff_hot.
 
@@ -89,9 +89,9 @@ The tester applies 3.3 V, 27 C, a 1 mA load and VTARGET = 1.80 V, and clocks CLK
 
 ### Special cases
 
-- With VDDL absent every level shifter rests low, so the macro stays off whatever EN does. The pass gate drive stays below 0.4 mV after VDDL is lost with EN asserted.
-- IBIAS must be present before EN rises. Without it the amplifier and the sensors have no bias and the output is not regulated.
-- At ff_hot the output peaks at up to 2.008 V after the 10 to 0.1 mA step (2.013 V with VIN at 3.0 V), above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing.
+- With VDDL absent and EN low, every level shifter rests low and the macro stays off. EN must not be held high while VDDL is absent, because the macro then turns partly on.
+- IBIAS must be present, with its pin settled at its operating level (1.91 to 2.33 V), before EN rises. Without it the amplifier and the sensors have no bias and the output is not regulated.
+- At ff_hot the output peaks at up to 2.008 V after the 10 to 0.1 mA step (2.013 V with VIN at 3.0 V), above the 1.98 V rating of the 1.8 V devices that it feeds. This is a stretch row of the project's own and gates nothing. The output also rings past the 1.98 V rating after the 0.1 to 10 mA step, at every corner.
 
 ## Results
 
@@ -126,7 +126,7 @@ Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` insi
 | Undershoot for a 0.1 to 10 mA step 2 us after EN, after a 0.1 mA wake from 0 V and from a charged output | at most 250 | 233 mV | ff_hot | extracted core | met |
 | Lowest VOUT through power-up and both wakes | at least -0.01 | -0.002366 V | ss_cold | extracted core | met |
 | Lowest VOUT through the power-down sequence | at least -0.01 | 1.418e-10 V | ss_cold | extracted core | met |
-| Pass gate drive after VDDL is lost with EN asserted: the regulator has turned off | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
+| Pass gate drive after VDDL is lost, EN falling with it | at most 0.1 | 0.0001421 V | ff_hot | extracted core | met |
 | Undershoot for a 0.1 to 10 mA step at ff_hot with VIN at 3.0 V | at most 250 | 240.6 mV | ff_hot vdd=3.0 | extracted core | met |
 | Peak VOUT after the 10 to 0.1 mA step, against the rating of the 1.8 V devices that it feeds | at most 1.98 | 2.008 V | ff_hot | extracted core | missed (stretch) |
 | Output ripple at rest, 0.1 mA, over mismatch | at most 2 | 0.012 mV | ss_cold sample 8 | extracted core | met |
@@ -186,7 +186,7 @@ Magic extracts capacitance only. Its extraction of the MIM unit adds 70 fF betwe
 - MN_PD reaches 0.1 mA 3.6 to 4.4 ns after the output has fallen by 20 mV (step bench, tt and ss_hot samples, extracted core; 2.9 to 3.7 ns on the schematic), against 1.5 ns aimed at. The undershoot meets its limit with 9.4 mV to spare at ff_hot with VIN at 3.0 V.
 - MN_PD carries up to 0.23 uA at rest over 30 samples at ff_hot, against the 0.1 uA that the design review sets, because the native follower leaks into drv_pd at ff_hot.
 - Supply rejection at 1 MHz and 10 mA is 1.0 dB, because the loop gain is near unity there.
-- The output peaks at up to 2.008 V after the load-off step at ff_hot, and 2.013 V with VIN at 3.0 V.
+- The output peaks at up to 2.008 V after the load-off step at ff_hot, and 2.013 V with VIN at 3.0 V. The output also rings past the 1.98 V rating after the 0.1 to 10 mA step, at every corner. No load-step row reads the maximum after the load-on edge.
 - The real-number model reads 20.6 mV below the transistors' undershoot at tt and 28.3 mV below at ff_hot (204.2 against 232.5 mV), because its fitted slope delay is shorter than the circuit's. Its laws follow this circuit's blocks (doc/model.md).
 - trim_sar's wait of 2.25 us a bit is set by its bench against the model, which fails 3 near-tie trims with 1.75 us. The transistors end a code step within 0.4 mV after 1.75 us and within 0.1 mV after 2.25 us.
 - trim_sar passes stored_code straight to CODE from reset, so an unknown stored code is an unknown CODE. The reset test counts these five bits and the row stays unmet.
