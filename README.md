@@ -23,7 +23,7 @@ Every cell is hand-written SPICE for ngspice 45 and is simulated as transistors.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit 45e0816 (verdict SIGNOFF OPEN, the spec check 1945 s and the whole CI 2349 s on 8 cores, report in build/signoff/ldo/ of that clone). Later commits change documents only. The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from a run's report, here and in doc/datasheet.md. signoff's own table marks every row of this configuration 'on the schematic', although its four drawn cells run extracted, so the From column here is the one to read. The run is timed in doc/run_times.md.
+Every figure below comes from the whole `signoff run signoff/ldo.toml -j 8` inside the clean-clone `.ci/run` of commit 45e0816 (verdict SIGNOFF OPEN, the spec check 1945 s and the whole CI 2349 s on 8 cores, report in build/signoff/ldo/ of that clone). Later commits change no circuit or bench behaviour (documents, comments and the Makefile's default target), and the clean-clone `.ci/run` of commit ff8a61f writes the same table. The From column says what each figure was simulated on: "extracted core" is the whole regulator with the four drawn cells extracted and the other cells from their schematics, "schematic" the comparator bench on its schematic, "model" the real-number model fitted at that corner by the model bench, "RTL" the trim logic's testbenches and "routed logic" trim_sar after the OpenROAD flow. `make datasheet-table` writes the table from a run's report, here and in doc/datasheet.md. signoff's own table marks every row of this configuration 'on the schematic', although its four drawn cells run extracted, so the From column here is the one to read. The run is timed in doc/run_times.md.
 
 <!-- results table: written by doc/results_table.py, do not edit by hand -->
 | Row | Limit | Worst | Corner | From | Status |
